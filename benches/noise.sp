@@ -1,0 +1,48 @@
+* Regulator output noise bench
+.include spice/mosilo.spice
+
+* sources
+vin vin 0 {vdd}
+vreference reference_source 0 dc 0.6 ac 1
+rreference reference_source vref 1k
+xdut vin 0 vref vout 0 0 0 0 mosilo
+
+* load
+iload vout 0 5m
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
+.nodeset v(vout)=1.2
+
+* RF bypass
+* The comparison run shorts RF from the bench; nothing in the product switches the network off.
+rshort xdut.xcore.vbn xdut.xcore.xamplifier.gate8 1e12
+
+.control
+set num_threads=1
+
+* check the operating point
+op
+if abs(v(vout) - 1.2) > 0.05
+  echo noise: operating point off the regulating branch, vout $&v(vout)
+  quit 1
+end
+destroy all
+
+* analysis
+echo noise: RC network in place
+noise v(vout) vreference lin 1 1meg 1meg
+let vn_1m_nv = 1e9*noise1.onoise_spectrum
+set network_nv = "$&vn_1m_nv"
+destroy all
+echo noise: RF shorted
+alter rshort 1m
+noise v(vout) vreference lin 1 1meg 1meg
+let vn_shorted_nv = 1e9*noise1.onoise_spectrum
+
+* figures
+let vn_1m_nv = $network_nv
+let rc_gain_db = 20*log10(vn_shorted_nv/vn_1m_nv)
+echo "vn_1m_nv = $&vn_1m_nv"
+echo "vn_shorted_nv = $&vn_shorted_nv"
+echo "rc_gain_db = $&rc_gain_db"
+.endc
+.end

@@ -1,0 +1,38 @@
+* Regulator supply rejection bench
+.include spice/mosilo.spice
+
+* sources
+vin vin 0 dc {vdd} ac 1
+vreference reference_source 0 0.6
+rreference reference_source vref 1k
+xdut vin 0 vref vout 0 0 0 0 mosilo
+
+* load
+iload vout 0 5m
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
+.nodeset v(vout)=1.2
+
+.control
+set num_threads=1
+
+* check the operating point
+op
+if abs(v(vout) - 1.2) > 0.05
+  echo psrr: operating point off the regulating branch, vout $&v(vout)
+  quit 1
+end
+destroy all
+
+* analysis
+ac dec 20 1k 10meg
+let rejection_db = -db(v(vout))
+let psrr_100k_db = -1
+meas ac psrr_100k_db find rejection_db at=100k
+if psrr_100k_db < 0
+  echo psrr: measure failed
+  quit 1
+end
+let psrr_1m_db = -1
+meas ac psrr_1m_db find rejection_db at=1meg
+.endc
+.end

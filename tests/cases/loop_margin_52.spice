@@ -1,0 +1,25 @@
+* Loop stand-in with a narrow phase margin
+* Known answer: pm_deg and pm_noload_deg 51.90 at every load and break (T0 = 1000, poles 1 kHz and 1 MHz).
+* The loop gain is 0.5*gain*pass_gain/((1+s/pole1)(1+s/pole2)); VOUT regulates at 1.2 V for any gain.
+.param pi=3.141592653589793
+.param gain=2000 pass_gain=1 pole1=1e3 pole2=1e6
+
+.subckt mosilo_core VIN VSS VREF VOUT FB_DIV FB_AMP G_AMP G_PASS TRIM0 TRIM1 TRIM2 TRIM3
+* divider
+edivider FB_DIV VSS VOUT VSS 0.5
+* amplifier with pole 1
+bamplifier amplifier_raw VSS v = 0.9 + {gain}*(v(FB_AMP) - v(VREF))
+ramplifier amplifier_raw amplifier_pole 1k
+camplifier amplifier_pole VSS {1/(2*pi*pole1*1k)}
+ebuffer G_AMP VSS amplifier_pole VSS 1
+* inverting pass device with pole 2
+bpass pass_raw VSS v = 1.2 - {pass_gain}*(v(G_PASS) - 0.9)
+rpass pass_raw pass_pole 1k
+cpass pass_pole VSS {1/(2*pi*pole2*1k)}
+eoutput VOUT VSS pass_pole VSS 1
+.ends mosilo_core
+
+* kit capacitor as 2.2 pF per unit
+.subckt sky130_fd_pr__cap_mim_m3_1 c0 c1 W=1 L=1 MF=1
+c0 c0 c1 2.2p
+.ends sky130_fd_pr__cap_mim_m3_1

@@ -1,0 +1,219 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {mosilo_ea: three-stage error amplifier with RC network} -700 -1000 0 0 0.5 0.5 {}
+T {Stage 1 is an lvt PMOS pair into a degenerated NMOS mirror. Stage 2 does not invert: M6 drives the PMOS mirror M5/M7 into X,
+and M8 sinks at X with its gate fed by RF from VBN and by CF from the mirror's diode node Z, so it pushes when M7 pulls.
+Cm1 (VOUT to Y) and Cm2 (VOUT to X) close the nested Miller loops. The PMOS follower drives the pass gate G.} -700 -950 0 0 0.3 0.3 {}
+T {Parasitic capacitors on the internal nets are estimated wire loads; LVS leaves them out.} -700 -860 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -700 -780 0 0 {name=p1 lab=VIN sim_pinnumber=1}
+C {devices/iopin.sym} -700 -750 0 0 {name=p2 lab=VSS sim_pinnumber=2}
+C {devices/ipin.sym} -700 -720 0 0 {name=p3 lab=INP sim_pinnumber=3}
+C {devices/ipin.sym} -700 -690 0 0 {name=p4 lab=INN sim_pinnumber=4}
+C {devices/opin.sym} -700 -660 0 0 {name=p5 lab=G sim_pinnumber=5}
+C {devices/iopin.sym} -700 -630 0 0 {name=p6 lab=VOUT sim_pinnumber=6}
+C {devices/ipin.sym} -700 -600 0 0 {name=p7 lab=VBP sim_pinnumber=7}
+C {devices/ipin.sym} -700 -570 0 0 {name=p8 lab=VBN sim_pinnumber=8}
+
+T {stage 1} -400 -640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -560 0 0 {name=MTAIL
+W=4
+L=4
+nf=1
+mult=8
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -220 -560 0 0 {name=l1 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -180 -590 0 1 {name=l2 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} -180 -560 0 1 {name=l3 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} -180 -530 0 1 {name=l4 sig_type=std_logic lab=TAIL}
+T {8 units of VBP give the 8 uA tail} -130 -570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -420 0 0 {name=M1
+W=50
+L=2
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} -320 -420 0 0 {name=l5 sig_type=std_logic lab=INN}
+C {devices/lab_pin.sym} -280 -450 0 1 {name=l6 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -280 -420 0 1 {name=l7 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -280 -390 0 1 {name=l8 sig_type=std_logic lab=DIODE1}
+T {W*L 100 um^2 for offset; lvt for headroom at ss_cold} -420 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -420 0 0 {name=M2
+W=50
+L=2
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} -120 -420 0 0 {name=l9 sig_type=std_logic lab=INP}
+C {devices/lab_pin.sym} -80 -450 0 1 {name=l10 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -80 -420 0 1 {name=l11 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -80 -390 0 1 {name=l12 sig_type=std_logic lab=Y}
+T {L 2 um halves the pair's length modulation offset} -60 -430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -300 -280 0 0 {name=M3
+W=8
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -320 -280 0 0 {name=l13 sig_type=std_logic lab=DIODE1}
+C {devices/lab_pin.sym} -280 -310 0 1 {name=l14 sig_type=std_logic lab=DIODE1}
+C {devices/lab_pin.sym} -280 -280 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -280 -250 0 1 {name=l16 sig_type=std_logic lab=SOURCE3}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -280 0 0 {name=M4
+W=8
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} -120 -280 0 0 {name=l17 sig_type=std_logic lab=DIODE1}
+C {devices/lab_pin.sym} -80 -310 0 1 {name=l18 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} -80 -280 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 -250 0 1 {name=l20 sig_type=std_logic lab=SOURCE4}
+T {mirror W/L 8/4 near weak inversion} -60 -290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} -280 -160 0 0 {name=R3
+L=10
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -280 -190 0 1 {name=l21 sig_type=std_logic lab=SOURCE3}
+C {devices/lab_pin.sym} -280 -130 0 1 {name=l22 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -300 -160 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} -80 -160 0 0 {name=R4
+L=10
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} -80 -190 0 1 {name=l24 sig_type=std_logic lab=SOURCE4}
+C {devices/lab_pin.sym} -80 -130 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -100 -160 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {about 11 kohm trims the mirror noise and keeps M1 saturated at ff_hot} -60 -170 0 0 0.25 0.25 {}
+
+T {stage 2} 300 -640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -560 0 1 {name=M5
+W=4
+L=2
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 420 -560 0 1 {name=l27 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 380 -590 0 0 {name=l28 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 380 -560 0 0 {name=l29 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 380 -530 0 0 {name=l30 sig_type=std_logic lab=Z}
+T {lvt keeps Z above M6's saturation at ss_cold} 220 -610 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -560 0 0 {name=M7
+W=4
+L=2
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 580 -560 0 0 {name=l31 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 620 -590 0 1 {name=l32 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 620 -560 0 1 {name=l33 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 620 -530 0 1 {name=l34 sig_type=std_logic lab=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 -280 0 0 {name=M6
+W=6
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 -280 0 0 {name=l35 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 380 -310 0 1 {name=l36 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 380 -280 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 380 -250 0 1 {name=l38 sig_type=std_logic lab=VSS}
+T {3 uA at Y near the mirror's drain voltage} 220 -240 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=M8
+W=2
+L=4
+nf=1
+mult=3
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 580 -280 0 0 {name=l39 sig_type=std_logic lab=GATE8}
+C {devices/lab_pin.sym} 620 -310 0 1 {name=l40 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 620 -280 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 620 -250 0 1 {name=l42 sig_type=std_logic lab=VSS}
+T {3 VBN units sink 3 uA at X} 660 -290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 480 -120 0 0 {name=RF
+L=550
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 -150 0 1 {name=l43 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 480 -90 0 1 {name=l44 sig_type=std_logic lab=GATE8}
+C {devices/lab_pin.sym} 460 -120 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {about 500 kohm with CF puts the corner near 200 kHz} 520 -130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -120 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 680 -150 0 1 {name=l46 sig_type=std_logic lab=GATE8}
+C {devices/lab_pin.sym} 680 -90 0 1 {name=l47 sig_type=std_logic lab=Z}
+T {1.8 pF; bottom plate on the low-impedance node Z} 720 -130 0 0 0.25 0.25 {}
+
+T {stage 3 and compensation} 1000 -640 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -560 0 0 {name=MFOLLOWSOURCE
+W=4
+L=4
+nf=1
+mult=24
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -560 0 0 {name=l48 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1120 -590 0 1 {name=l49 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 -560 0 1 {name=l50 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 -530 0 1 {name=l51 sig_type=std_logic lab=G}
+T {24 uA puts the follower pole above 5 MHz} 1160 -570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=M9
+W=200
+L=0.5
+nf=10
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -380 0 0 {name=l52 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1120 -410 0 1 {name=l53 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1120 -380 0 1 {name=l54 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1120 -350 0 1 {name=l55 sig_type=std_logic lab=VSS}
+T {own n-well at its source; wide for gm into the 8 pF pass gate} 1160 -390 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CM1 model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -230 0 1 {name=l56 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 1000 -170 0 1 {name=l57 sig_type=std_logic lab=VOUT}
+T {6 pF sets the unity-gain frequency near 1 MHz} 1040 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=CM2 model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 -230 0 1 {name=l58 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 1300 -170 0 1 {name=l59 sig_type=std_logic lab=VOUT}
+T {4.2 pF for the inner loop's margin at 0.1 mA} 1340 -210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -200 0 0 {name=RLOAD
+L=88
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1600 -230 0 1 {name=l60 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1600 -170 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {minimum load of about 15 uA keeps the loop stable with no load; a resistor adds no bias noise} 1640 -210 0 0 0.25 0.25 {}
+
+T {estimated wire loads} 300 0 0 0 0.4 0.4 {}
+C {devices/parax_cap.sym} 300 80 0 0 {name=CWIRE1 gnd=VSS value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 300 70 0 1 {name=l63 sig_type=std_logic lab=TAIL}
+C {devices/parax_cap.sym} 400 80 0 0 {name=CWIRE2 gnd=VSS value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 400 70 0 1 {name=l64 sig_type=std_logic lab=DIODE1}
+C {devices/parax_cap.sym} 500 80 0 0 {name=CWIRE3 gnd=VSS value=15f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 500 70 0 1 {name=l65 sig_type=std_logic lab=Y}
+C {devices/parax_cap.sym} 600 80 0 0 {name=CWIRE4 gnd=VSS value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 600 70 0 1 {name=l66 sig_type=std_logic lab=Z}
+C {devices/parax_cap.sym} 700 80 0 0 {name=CWIRE5 gnd=VSS value=15f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 700 70 0 1 {name=l67 sig_type=std_logic lab=X}
+C {devices/parax_cap.sym} 800 80 0 0 {name=CWIRE6 gnd=VSS value=10f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 800 70 0 1 {name=l68 sig_type=std_logic lab=GATE8}
+C {devices/parax_cap.sym} 900 80 0 0 {name=CWIRE7 gnd=VSS value=50f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 900 70 0 1 {name=l69 sig_type=std_logic lab=G}
+T {G runs to the pass array, so it gets the longest wire} 940 70 0 0 0.25 0.25 {}
