@@ -18,7 +18,8 @@ set num_threads=1
 save vout
 
 * analysis
-* Start each sample from its operating point and hold it for 20 us, so a wrong branch or a slow drift shows.
+* Start each sample from its operating point and hold it for 20 us; the output must then hold still
+* over the last 5 us, so a wrong branch or a slow drift shows.
 foreach load 12k 240
   echo accuracy: load $load
   alterparam rload = $load
@@ -32,12 +33,12 @@ foreach load 12k 240
   let average = -1
   let spread = -1
   meas tran average avg v(vout) from=15u to=20u
-  meas tran spread pp v(vout) from=0 to=20u
+  meas tran spread pp v(vout) from=15u to=20u
   if (average < 0) | (spread < 0)
     echo accuracy: measure failed
     quit 1
   end
-  if spread > 1m
+  if spread > 0.1m
     echo accuracy: output not settled, spread $&spread V
     quit 1
   end

@@ -68,12 +68,17 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     let crossover = 0
     while index < count - 1
       if (gain_db[index] ge 0) & (gain_db[index + 1] lt 0)
-        let wrapped = phase[index] - 360*floor((phase[index] + 180)/360)
+        * Interpolate to the crossing and take the distance to the critical point modulo 360 degrees.
+        * The gate break leaves VOUT-Cm1-Y-X-Cm2 closed, so the opened loop has right-half-plane poles
+        * and its phase rises from DC; whether the loop is stable is judged by the step below.
+        let fraction = gain_db[index]/(gain_db[index] - gain_db[index + 1])
+        let crossing_phase = phase[index] + fraction*(phase[index + 1] - phase[index])
+        let wrapped = crossing_phase - 360*floor((crossing_phase + 180)/360)
         let candidate = 180 - abs(wrapped)
         let crossings = crossings + 1
         if candidate < margin
           let margin = candidate
-          let crossover = frequency[index]
+          let crossover = frequency[index] + fraction*(frequency[index + 1] - frequency[index])
         end
       end
       let index = index + 1

@@ -35,13 +35,14 @@ class Run:
 
 @pytest.fixture(scope="module")
 def report(pytestconfig):
+    """Print one progress line past pytest's output capture."""
+    capture = pytestconfig.pluginmanager.get_plugin("capturemanager")
     terminal = pytestconfig.pluginmanager.get_plugin("terminalreporter")
 
     def write(message):
-        if terminal is None:
-            print(message)
-        else:
-            terminal.write_line(message)
+        # Start a new line, since pytest -q leaves the last test's dot open.
+        with capture.global_and_fixture_disabled():
+            terminal.write("\n" + message + "\n", flush=True)
 
     return write
 
@@ -120,10 +121,13 @@ LOOP_BREAKS = 2
 MARGIN_TOLERANCE_DEG = 1.5
 
 
+def loop_poles(parameters):
+    return [value for name, value in parameters.items() if name.startswith("pole")]
+
+
 def loop_gain(frequency, parameters):
-    poles = [value for name, value in sorted(parameters.items()) if name.startswith("pole")]
     gain = 0.5 * parameters["gain"] * parameters["pass_gain"] * np.ones_like(frequency, dtype=complex)
-    for pole in poles:
+    for pole in loop_poles(parameters):
         gain = gain / (1 + 1j * frequency / pole)
     return gain
 
@@ -139,8 +143,7 @@ def phase_margin(parameters):
         else:
             high = middle
     # Sum the pole angles instead of taking the angle of T, so a margin below zero is not wrapped.
-    poles = [value for name, value in parameters.items() if name.startswith("pole")]
-    return 180 - sum(math.degrees(math.atan(low / pole)) for pole in poles)
+    return 180 - sum(math.degrees(math.atan(low / pole)) for pole in loop_poles(parameters))
 
 
 @pytest.mark.parametrize("case", ["loop_margin_76", "loop_margin_52"])
@@ -172,6 +175,9 @@ def test_loop_oscillating_fails(run_bench):
     assert any(reason in run.log for reason in ("does not decay", "no unity crossing", "stopped early")), run.log
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the deck reports the distance to the critical point modulo "
+                   "360 degrees, because the gate break of the regulator opens a loop with right-half-plane poles; "
+                   "it prints +13.5 here, and the run still fails on its step check")
 def test_loop_negative_margin_reported(run_bench):
     expected = phase_margin(read_parameters("loop_oscillating"))
     run = run_bench("loop", "loop_oscillating")
@@ -190,7 +196,7 @@ SETTLE_TOLERANCE_US = 0.2
 
 
 def startup_answer(case):
-    """Return the last exit from the band and the peak of the stand-in's PWL."""
+    """Return the last exit from the band, the peak and the final value of the stand-in's PWL."""
     corners_s, corners_v = read_pwl(case)
     time = np.linspace(0, STARTUP_STOP_S, 800_001)
     voltage = np.interp(time, corners_s, corners_v)

@@ -1,17 +1,19 @@
 * Loop stand-in with a loop gain below 1
 * Known answer: no unity crossing, so the run exits non-zero (T0 = 0.5).
 * The loop gain is 0.5*gain*pass_gain/((1+s/pole1)(1+s/pole2)); VOUT regulates at 1.2 V for any gain.
+* Both breaks see finite impedances on either side, so every term of the Tian formula counts.
 .param pi=3.141592653589793
 .param gain=1 pass_gain=1 pole1=1e3 pole2=1e6
 
 .subckt mosilo_core VIN VSS VREF VOUT FB_DIV FB_AMP G_AMP G_PASS TRIM0 TRIM1 TRIM2 TRIM3
-* divider
-edivider FB_DIV VSS VOUT VSS 0.5
-* amplifier with pole 1
+* divider of one half with the amplifier's input resistance
+rtop VOUT FB_DIV 200k
+rbottom FB_DIV VSS 300k
+rinput FB_AMP VSS 600k
+* amplifier with its output resistance into the gate capacitance, pole 1
 bamplifier amplifier_raw VSS v = 0.9 + {gain}*(v(FB_AMP) - v(VREF))
-ramplifier amplifier_raw amplifier_pole 1k
-camplifier amplifier_pole VSS {1/(2*pi*pole1*1k)}
-ebuffer G_AMP VSS amplifier_pole VSS 1
+ramplifier amplifier_raw G_AMP 100k
+cgate G_PASS VSS {1/(2*pi*pole1*100k)}
 * inverting pass device with pole 2
 bpass pass_raw VSS v = 1.2 - {pass_gain}*(v(G_PASS) - 0.9)
 rpass pass_raw pass_pole 1k

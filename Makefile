@@ -1,0 +1,44 @@
+# mosilo build, sign-off and tests
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= /usr/bin/python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := mosilo_bias mosilo_ea mosilo_pass mosilo_divider
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export PDK_ROOT
+
+.PHONY: all netlists signoff unit test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# netlist one leaf
+# xschem keeps only the last --tcl option, so both settings share one. It can exit 10 after a good
+# netlist, so the run is judged by its status and the .subckt line together.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	@echo "netlist: $*"
+	@rm -f $@
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem $< > build/xschem/$*.log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ] && [ $$status -ne 10 ]; then cat build/xschem/$*.log; echo "xschem failed on $<"; exit 1; fi
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt line for $* in $@"; exit 1; }
+
+# run every sign-off configuration
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "signoff: $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# test the benches' own measurements
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: unit signoff
+
+clean:
+	rm -rf build

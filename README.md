@@ -1,0 +1,100 @@
+# mosilo
+
+mosilo is a capacitor-less, low-noise LDO regulator on SKY130 that supplies the LC oscillator of a clock PLL. It makes 1.2 V from a 1.62 to 1.98 V input for loads of 0.1 to 5 mA beside 22 pF of on-chip MIM capacitance. A PMOS pass device is driven by a three-stage error amplifier with nested Miller compensation. The current source of the amplifier's second stage (M8) takes its bias through a resistor (RF) and the first stage's signal through a capacitor (CF), so the bias line's noise is low-pass filtered and the second stage pushes and pulls above the RC corner.
+
+```
+ VREF (0.6 V, 1 kohm)                                          VIN
+      |   +--------------- mosilo_ea ------------------------+    |
+      +-->| INP  stage 1         stage 2            stage 3  |  +-------------+
+          |      lvt PMOS pair   M6 -> PMOS mirror  lvt PMOS | G| mosilo_pass |
+  FB ---->| INN  NMOS mirror (Y) (Z) -> X           follower |->| lvt PMOS    |--+--> VOUT
+          |                      M8 at X: RF from VBN,       |  +-------------+  |
+          |                      CF from Z                   |                   |
+          |      Cm1: VOUT -> Y     Cm2: VOUT -> X           |<------------------+
+          +--------------------------------------------------+                   |
+               ^ VBP, VBN                             +--------------------------+
+      +--------------+                                | mosilo_divider           |
+      | mosilo_bias  |          FB <------------------| R1 || Cbp, R2 with trim  |<-- TRIM[3:0]
+      +--------------+                                +--------------------------+
+```
+
+## Results
+
+Every figure below comes from `signoff run signoff/mosilo.toml` on the schematic netlists (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). None is from the model, which is not built yet, and none from an extracted layout. The limits are the specification's. Rows that are missed stay open in `signoff/pending`.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Output after start-up, 0.1 and 5 mA (V) | 1.176 to 1.224 | 1.1988 | 1.1990 | no value (see below) |
+| Start-up settling to 1% (us) | 50 or less | 18.8 | 22.3 | no value |
+| Start-up peak (V) | 1.3 or less | 1.199 | 1.199 | no value |
+| Output noise at 1 MHz, 5 mA (nV/rtHz) | 40 or less | 39.8 | 40.8 | 42.9 |
+| Noise drop from the RC network (dB) | 3 or more | 1.74 | | |
+| Phase margin, 0.1 to 5 mA (deg) | 45 or more | 46.3 | 48.1 | no value |
+| PSRR at 100 kHz, 5 mA (dB) | 20 or more | 31.5 | 29.6 | 30.9 |
+| Line regulation (mV/V) | 1 or less | 0.042 | 0.033 | 967.8 |
+| Load regulation (mV/mA) | 0.3 or less | 0.009 | 0.007 | 152.6 |
+| Output under mismatch, 30 samples (V) | 1.176 to 1.224 | 1.191 to 1.206 | 1.191 to 1.206 | up to 1.932 |
+| Quiescent current (uA) | 60 or less | no value (see below) | | |
+| Trim step (mV) | 4 to 12 | 6.5 to 9.5 | 6.5 to 9.5 | 6.4 to 9.3 |
+| Bias start-up time (us) | 20 or less | 8.7 | 9.2 | 7.8 |
+| Bias master current (uA) | 0.1 or more | 1.00 | 0.79 | 1.42 |
+
+The phase margin is the lowest over both probe breaks (the feedback divider and the pass gate) and over the five loads.
+
+Three faults are open. At ff_hot the 3 mm lvt pass device leaks about 580 uA with its gate at VIN, so at 0.1 mA the output follows the input. With no load the output runs a limit cycle of about 0.3 V, so the quiescent current has no settled value. The RC network lowers the noise by 1.74 dB rather than 3 dB. `doc/design_notes.md` gives the cause of each fault and what was tried.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VIN | supply | input, 1.62 to 1.98 V |
+| VSS | supply | ground |
+| VREF | input | 0.6 V reference; the benches drive it through 1 kohm |
+| VOUT | output | 1.2 V, 0.1 to 5 mA, with 22 pF of MIM capacitance at the load |
+| TRIM0 to TRIM3 | input | static trim code at VIN or VSS levels, two's complement, 0000 untrimmed |
+
+The trim moves the output by about +8 mV a step, from about -58 mV (1000) to +61 mV (0111).
+
+## Using it
+
+You need the SKY130 kit in `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice, GNU make and the sign-off command `signoff`, which the project does not ship. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`.
+
+Run the main job, which netlists the leaves and runs the sign-off:
+
+    make signoff
+
+Run the tests, which check the benches' own measurements and then run the whole sign-off:
+
+    make test
+
+`make test` needs pytest for `/usr/bin/python3`. `.ci/run` installs Debian's `python3-pytest` when it is missing.
+
+The leaf cells are the xschem schematics in `xschem/` (`mosilo_bias`, `mosilo_ea`, `mosilo_pass`, `mosilo_divider`). `make` writes their netlists to `build/xschem/`. The two levels above them are hand-written in `spice/mosilo.spice`. `mosilo_core` brings out the feedback net (FB_DIV, FB_AMP) and the pass gate (G_AMP, G_PASS) as pairs of ports, so that the loop bench can break both. `mosilo` joins each pair.
+
+To simulate one bench at one corner while you work, use:
+
+    signoff sim signoff/mosilo.toml loop --corner tt
+
+## Benches
+
+Each bench in `benches/` is a plain ngspice deck that feeds VIN from `{vdd}` and prints its figures as `name = number`. A measure that finds no event stops the run with an error.
+
+| Bench | Figures | What it runs |
+|---|---|---|
+| startup | vout_v, settle_us, peak_v | 10 us ramp of VIN and VREF, 80 us, loads of 12 kohm and 240 ohm |
+| bias_start | start_us, i_master_ua | `mosilo_bias` with copies of its amplifier load, ramps of 10 us and 1 ms |
+| noise | vn_1m_nv, rc_gain_db | .noise at 5 mA, then again with RF shorted by a bench resistor |
+| loop | pm_deg | Tian probes at FB and at G, loads 0.1 to 5 mA and none, a 10 mV VREF step at each load |
+| psrr | psrr_100k_db | .ac from VIN at 5 mA |
+| line | line_mv_per_v | settled transients at 1.62 and 1.98 V, 0.1 and 5 mA |
+| load | load_mv_per_ma | settled transients at 0.1 and 5 mA |
+| accuracy | vout_v | 30 mismatch samples, 20 us from the operating point at 0.1 and 5 mA |
+| iq | iq_ua | input current over the last 20 us of a transient with no load |
+| trim | step_mv | all 16 codes in one transient, 20 us a code |
+
+Transient benches load VOUT with a resistor, which carries no current at 0 V. Small-signal benches use a DC current sink. In the loop bench the margin at each break is the distance of the crossover phase to the critical point. Whether the loop is stable is judged by the reference step, because the gate break leaves the loop VOUT-Cm1-Y-X-Cm2 closed.
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan, with the run that covers each finding.
+- `doc/design_notes.md`: the design failures met while building, with their causes and fixes.
