@@ -14,7 +14,7 @@ xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 
 * RF bypass
 * The comparison run shorts RF from the bench; nothing in the product switches the network off.
-rshort xdut.xcore.vbn xdut.xcore.xamplifier.gate8 1e12
+rshort xdut.xcore.xamplifier.vbna xdut.xcore.xamplifier.gate8 1e12
 
 .control
 set num_threads=1

@@ -6,8 +6,9 @@ S {}
 E {}
 T {mosilo_ea: three-stage error amplifier with RC network} -700 -1000 0 0 0.5 0.5 {}
 T {Stage 1 is an lvt PMOS pair into a degenerated NMOS mirror. Stage 2 does not invert: M6 drives the PMOS mirror M5/M7 into X,
-and M8 sinks at X with its gate fed by RF from VBN and by CF from the mirror's diode node Z, so it pushes when M7 pulls.
-Cm1 (VOUT to Y) and Cm2 (VOUT to X) close the nested Miller loops. The PMOS follower drives the pass gate G.} -700 -950 0 0 0.3 0.3 {}
+and M8 sinks at X with its gate fed by RF from VBNA and by CF from the mirror's diode node Z, so it pushes when M7 pulls.
+Cm1 (VOUT to Y) and Cm2 (VOUT to X) close the nested Miller loops. The PMOS follower drives the pass gate G.
+The tail and M8 follow the load: MSENSE copies the pass current into the local lines VBNA and VBPA.} -700 -950 0 0 0.3 0.3 {}
 T {Parasitic capacitors on the internal nets are estimated wire loads; LVS leaves them out.} -700 -860 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 -780 0 0 {name=p1 lab=VIN sim_pinnumber=1}
 C {devices/iopin.sym} -700 -750 0 0 {name=p2 lab=VSS sim_pinnumber=2}
@@ -26,11 +27,11 @@ nf=1
 mult=8
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} -220 -560 0 0 {name=l1 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} -220 -560 0 0 {name=l1 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} -180 -590 0 1 {name=l2 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -180 -560 0 1 {name=l3 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -180 -530 0 1 {name=l4 sig_type=std_logic lab=TAIL}
-T {8 units of VBP give the 8 uA tail} -130 -570 0 0 0.25 0.25 {}
+T {8 units of VBPA: 5 uA with no load, 19 uA at 5 mA} -130 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -420 0 0 {name=M1
 W=50
 L=2
@@ -56,7 +57,7 @@ C {devices/lab_pin.sym} -80 -420 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -80 -390 0 1 {name=l12 sig_type=std_logic lab=Y}
 T {L 2 um halves the pair's length modulation offset} -60 -430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 -280 0 0 {name=M3
-W=8
+W=16
 L=4
 nf=1
 mult=1
@@ -67,7 +68,7 @@ C {devices/lab_pin.sym} -280 -310 0 1 {name=l14 sig_type=std_logic lab=DIODE1}
 C {devices/lab_pin.sym} -280 -280 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -280 -250 0 1 {name=l16 sig_type=std_logic lab=SOURCE3}
 C {sky130_fd_pr/nfet_01v8.sym} -100 -280 0 0 {name=M4
-W=8
+W=16
 L=4
 nf=1
 mult=1
@@ -77,9 +78,9 @@ C {devices/lab_pin.sym} -120 -280 0 0 {name=l17 sig_type=std_logic lab=DIODE1}
 C {devices/lab_pin.sym} -80 -310 0 1 {name=l18 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -80 -280 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -250 0 1 {name=l20 sig_type=std_logic lab=SOURCE4}
-T {mirror W/L 8/4 near weak inversion} -60 -290 0 0 0.25 0.25 {}
+T {mirror W/L 16/4 keeps the diode node low with a 27 uA tail at ff_hot} -60 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -280 -160 0 0 {name=R3
-L=10
+L=5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -87,18 +88,18 @@ C {devices/lab_pin.sym} -280 -190 0 1 {name=l21 sig_type=std_logic lab=SOURCE3}
 C {devices/lab_pin.sym} -280 -130 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -300 -160 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} -80 -160 0 0 {name=R4
-L=10
+L=5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -80 -190 0 1 {name=l24 sig_type=std_logic lab=SOURCE4}
 C {devices/lab_pin.sym} -80 -130 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -100 -160 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {about 11 kohm trims the mirror noise and keeps M1 saturated at ff_hot} -60 -170 0 0 0.25 0.25 {}
+T {about 5.5 kohm trims the mirror noise and keeps M1 saturated at the largest tail} -60 -170 0 0 0.25 0.25 {}
 
 T {stage 2} 300 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -560 0 1 {name=M5
-W=4
+W=8
 L=2
 nf=1
 mult=1
@@ -108,9 +109,9 @@ C {devices/lab_pin.sym} 420 -560 0 1 {name=l27 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 380 -590 0 0 {name=l28 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 380 -560 0 0 {name=l29 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 380 -530 0 0 {name=l30 sig_type=std_logic lab=Z}
-T {lvt keeps Z above M6's saturation at ss_cold} 220 -610 0 0 0.25 0.25 {}
+T {lvt, W 8 keeps Z above M6's saturation at 7 uA and ss_cold} 220 -610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -560 0 0 {name=M7
-W=4
+W=8
 L=2
 nf=1
 mult=1
@@ -121,7 +122,7 @@ C {devices/lab_pin.sym} 620 -590 0 1 {name=l32 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 620 -560 0 1 {name=l33 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l34 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 360 -280 0 0 {name=M6
-W=6
+W=12
 L=4
 nf=1
 mult=1
@@ -130,8 +131,8 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 340 -280 0 0 {name=l35 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 380 -310 0 1 {name=l36 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 380 -280 0 1 {name=l37 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 -250 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {3 uA at Y near the mirror's drain voltage} 220 -240 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 380 -250 0 1 {name=l38 sig_type=std_logic lab=SOURCE6}
+T {with R6 a 3/4 copy of M3, so Y sits at the diode voltage at any bias} 220 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=M8
 W=2
 L=4
@@ -143,13 +144,13 @@ C {devices/lab_pin.sym} 580 -280 0 0 {name=l39 sig_type=std_logic lab=GATE8}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l40 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {3 VBN units sink 3 uA at X} 660 -290 0 0 0.25 0.25 {}
+T {1.5 times the VBNA diode current: 2 uA with no load, 7 uA at 5 mA} 660 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -120 0 0 {name=RF
 L=550
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 480 -150 0 1 {name=l43 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 480 -150 0 1 {name=l43 sig_type=std_logic lab=VBNA}
 C {devices/lab_pin.sym} 480 -90 0 1 {name=l44 sig_type=std_logic lab=GATE8}
 C {devices/lab_pin.sym} 460 -120 0 0 {name=l45 sig_type=std_logic lab=VSS}
 T {about 500 kohm with CF puts the corner near 200 kHz} 520 -130 0 0 0.25 0.25 {}
@@ -163,14 +164,14 @@ C {sky130_fd_pr/pfet_01v8.sym} 1100 -560 0 0 {name=MFOLLOWSOURCE
 W=4
 L=4
 nf=1
-mult=24
+mult=16
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 -560 0 0 {name=l48 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1120 -590 0 1 {name=l49 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 -560 0 1 {name=l50 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l51 sig_type=std_logic lab=G}
-T {24 uA puts the follower pole above 5 MHz} 1160 -570 0 0 0.25 0.25 {}
+T {16 uA sets the follower pole at light load; the pass cell adds a fiftieth of the load current} 1160 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=M9
 W=200
 L=0.5
@@ -183,24 +184,60 @@ C {devices/lab_pin.sym} 1120 -410 0 1 {name=l53 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1120 -380 0 1 {name=l54 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {own n-well at its source; wide for gm into the 8 pF pass gate} 1160 -390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CM1 model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CM1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l56 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l57 sig_type=std_logic lab=VOUT}
-T {6 pF sets the unity-gain frequency near 1 MHz} 1040 -210 0 0 0.25 0.25 {}
+T {7.2 pF sets the unity-gain frequency near 1 MHz with no load and 2 MHz at 5 mA} 1040 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=CM2 model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l58 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l59 sig_type=std_logic lab=VOUT}
 T {4.2 pF for the inner loop's margin at 0.1 mA} 1340 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -200 0 0 {name=RLOAD
-L=88
+L=150
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1600 -230 0 1 {name=l60 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1600 -170 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {minimum load of about 15 uA keeps the loop stable with no load; a resistor adds no bias noise} 1640 -210 0 0 0.25 0.25 {}
+T {about 8 uA; with the leakage sink it holds the pass device near 30 uA with no load at tt} 1640 -210 0 0 0.25 0.25 {}
 
+T {leakage-tracking load} 1000 0 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 80 0 0 {name=MREPLICA
+W=20
+L=0.35
+nf=4
+mult=15
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 80 0 0 {name=l70 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 50 0 1 {name=l71 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 80 0 1 {name=l72 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 110 0 1 {name=l73 sig_type=std_logic lab=LEAK}
+T {a tenth of the pass array, held off, leaks as the pass device does} 1160 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 220 0 0 {name=MLEAKDIODE
+W=4
+L=0.5
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 220 0 0 {name=l74 sig_type=std_logic lab=LEAK}
+C {devices/lab_pin.sym} 1120 190 0 1 {name=l75 sig_type=std_logic lab=LEAK}
+C {devices/lab_pin.sym} 1120 220 0 1 {name=l76 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 250 0 1 {name=l77 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MLEAKSINK
+W=4
+L=0.5
+nf=1
+mult=72
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1380 220 0 0 {name=l78 sig_type=std_logic lab=LEAK}
+C {devices/lab_pin.sym} 1420 190 0 1 {name=l79 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 1420 220 0 1 {name=l80 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 250 0 1 {name=l81 sig_type=std_logic lab=VSS}
+T {72 copies: 18 uA at tt, 5.6 mA at ff_hot, so G never needs to reach VIN} 1460 210 0 0 0.25 0.25 {}
 T {estimated wire loads} 300 0 0 0 0.4 0.4 {}
 C {devices/parax_cap.sym} 300 80 0 0 {name=CWIRE1 gnd=VSS value=10f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l63 sig_type=std_logic lab=TAIL}
@@ -217,3 +254,85 @@ C {devices/lab_pin.sym} 800 70 0 1 {name=l68 sig_type=std_logic lab=GATE8}
 C {devices/parax_cap.sym} 900 80 0 0 {name=CWIRE7 gnd=VSS value=50f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 900 70 0 1 {name=l69 sig_type=std_logic lab=G}
 T {G runs to the pass array, so it gets the longest wire} 940 70 0 0 0.25 0.25 {}
+T {load-following bias} 1700 0 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 80 0 0 {name=MSENSE
+W=4
+L=0.35
+nf=1
+mult=4
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1680 80 0 0 {name=l82 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1720 50 0 1 {name=l83 sig_type=std_logic lab=SENSESOURCE}
+C {devices/lab_pin.sym} 1720 80 0 1 {name=l84 sig_type=std_logic lab=SENSESOURCE}
+C {devices/lab_pin.sym} 1720 110 0 1 {name=l85 sig_type=std_logic lab=VBNA}
+T {16 um, a 750th of the pass device: 4 uA at 5 mA} 1760 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 220 0 0 {name=MCOPYP
+W=4
+L=4
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1680 220 0 0 {name=l86 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1720 190 0 1 {name=l87 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1720 220 0 1 {name=l88 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1720 250 0 1 {name=l89 sig_type=std_logic lab=VBNA}
+T {1 uA sets the bias with no load} 1760 210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 80 0 0 {name=MLOCALN
+W=2
+L=4
+nf=1
+mult=2
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1880 80 0 0 {name=l90 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 1920 50 0 1 {name=l91 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 1920 80 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 110 0 1 {name=l93 sig_type=std_logic lab=VSS}
+T {VBNA diode, two units} 1960 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 220 0 0 {name=MCOPYN
+W=2
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1880 220 0 0 {name=l94 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 1920 190 0 1 {name=l95 sig_type=std_logic lab=VBPA}
+C {devices/lab_pin.sym} 1920 220 0 1 {name=l96 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 250 0 1 {name=l97 sig_type=std_logic lab=VSS}
+T {half the VBNA current into VBPA} 1960 210 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 80 0 0 {name=MLOCALP
+W=4
+L=4
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2080 80 0 0 {name=l98 sig_type=std_logic lab=VBPA}
+C {devices/lab_pin.sym} 2120 50 0 1 {name=l99 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2120 80 0 1 {name=l100 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2120 110 0 1 {name=l101 sig_type=std_logic lab=VBPA}
+T {VBPA diode, one unit} 2160 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 80 0 0 {name=R6
+L=6.67
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2300 50 0 1 {name=l102 sig_type=std_logic lab=SOURCE6}
+C {devices/lab_pin.sym} 2300 110 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2280 80 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {R3 scaled by 16/12} 2340 70 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=MLIMIT
+W=4
+L=4
+nf=1
+mult=4
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2280 220 0 0 {name=l105 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 2320 190 0 1 {name=l106 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2320 220 0 1 {name=l107 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2320 250 0 1 {name=l108 sig_type=std_logic lab=SENSESOURCE}
+T {caps the sense current near 4 uA, so a saturated pass device cannot run the bias away} 2360 210 0 0 0.25 0.25 {}

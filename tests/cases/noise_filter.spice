@@ -13,7 +13,9 @@ xamplifier vbn VOUT VSS amplifier
 .ends mosilo_core
 
 .subckt amplifier BIAS OUT VSS
-rfilter BIAS gate8 {r_filter}
+* Name the filter input vbna as the amplifier does; a source adds no noise.
+vlocal BIAS vbna 0
+rfilter vbna gate8 {r_filter}
 cfilter gate8 VSS {c_filter}
 eoutput OUT VSS gate8 VSS {output_gain}
 .ends amplifier
