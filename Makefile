@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all netlists signoff unit test clean
+.PHONY: all netlists signoff unit test plots clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ signoff: netlists
 	  echo "signoff: $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# draw the noise plot from the sign-off's noise run at tt
+plots: signoff
+	$(PYTHON) scripts/plot_noise.py
 
 # test the benches' own measurements
 unit:

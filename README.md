@@ -42,6 +42,10 @@ Every figure below comes from `signoff run signoff/mosilo.toml` on the schematic
 | Bias start-up time (us) | 20 or less | 8.7 | 9.2 | 7.8 |
 | Bias master current (uA) | 0.1 or more | 1.00 | 0.79 | 1.42 |
 
+![Output noise at 5 mA and tt, with the RC network and with RF shorted](doc/noise.png)
+
+The plot shows the output noise density of the schematic at 5 mA and tt, from the noise bench's tt run of `signoff run`, with RF in place and shorted. `make plots` redraws it with `scripts/plot_noise.py`.
+
 The phase margin is the lowest over both probe breaks (the feedback divider and the pass gate) and over the five loads. The stretch goals of 25 nV/rtHz and 30 dB of PSRR are not met.
 
 Special cases that no row judges:
