@@ -48,7 +48,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - R7
      - A 10 MHz follower pole against an 8 pF pass gate needs more gm than 16 uA gives.
      - major
-     - The follower pole is carried in the margin. The follower takes a fixed 16 uA plus a fiftieth of the load current from a diode-connected slice of the pass array, 102 uA at 5 mA and tt.
+     - The follower pole is carried in the margin. The follower takes a fixed 16 uA plus a fiftieth of the load current from a diode-connected slice of the pass array, 102 uA at 5 mA and tt in a DC operating point of the schematic run by hand.
      - loop at 5 mA at every corner; the gate break at tt crosses at 112 MHz with 59.9 deg.
    * - R8
      - An ideal current sink drives VOUT below ground during start-up, and an NMOS sink changes its current with the corner.
@@ -58,7 +58,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - R9
      - Thermal noise rises by 2 to 2.7 dB at 110 C, which leaves little room under 40 nV/rtHz at ff_hot.
      - minor
-     - The tail and the stage-2 current rise with the load, to 19 uA and 7 uA at 5 mA and tt, which lowers the amplifier's noise where the row judges it.
+     - The tail and the stage-2 current rise with the load, to 19 uA and 7 uA at 5 mA and tt in a DC operating point of the schematic run by hand, which lowers the amplifier's noise where the row judges it.
      - noise at every corner: 31.3 nV/rtHz at tt, 31.5 at ss_cold, 37.0 at ff_hot on the schematic.
    * - R10
      - Steps of 8 kohm in the lower leg give 6.6 to 9.6 mV and a range of about -58 to +62 mV.

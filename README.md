@@ -2,7 +2,7 @@
 
 mosilo is a capacitor-less, low-noise LDO regulator on SKY130 that supplies the LC oscillator of a clock PLL. It makes 1.2 V from a 1.62 to 1.98 V input for loads of 0.1 to 5 mA beside 22 pF of on-chip MIM capacitance. A PMOS pass device is driven by a three-stage error amplifier with nested Miller compensation. The current source of the amplifier's second stage (M8) takes its bias through a resistor (RF) and the first stage's signal through a capacitor (CF), so the bias line's noise is low-pass filtered and the second stage pushes and pulls above the RC corner.
 
-The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so the amplifier runs at a quarter of its 5 mA currents with no load. This keeps the loop stable with no load inside the quiescent limit and lowers the noise at 5 mA, where the specification judges it.
+The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at about a quarter of its currents at 5 mA. This keeps the loop stable with no load at tt inside the quiescent limit, and it lowers the noise at 5 mA, where the specification judges it.
 
 ```
  VREF (0.6 V, 1 kohm)                                          VIN
@@ -50,7 +50,7 @@ The phase margin is the lowest over both probe breaks (the feedback divider and 
 
 Special cases that no row judges:
 
-- At ff_hot the 3 mm lvt pass device leaks more than the lightest load, so a sink that tracks its leakage loads VOUT. It takes 18 uA at tt and 5.6 mA at ff_hot, and the regulator then draws about 5.8 mA at ff_hot with no load (operating point of the schematic).
+- At ff_hot the 3 mm lvt pass device leaks more than the lightest load, so a sink that tracks its leakage loads VOUT. In a DC operating point of the schematic netlists with no load, run by hand outside the sign-off, it takes 18 uA at tt and 5.6 mA at ff_hot, and the regulator draws about 5.8 mA at ff_hot.
 - With no load at ss_cold the loop bench reads 0.5 deg at the gate break, and its reference step decays only slowly. At tt the no-load margins are 60 deg at FB and 33 deg at G.
 
 `doc/design_notes.md` gives the cause of each and what was tried.
