@@ -28,7 +28,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - R3
      - With only the divider's 1 uA the pass device's gm is below gm1 + gm2, so the regulator cannot settle with no load.
      - blocker
-     - The tail and the stage-2 current follow the load through a sense copy of the pass device, so with no load the unity-gain frequency falls with the pass device's gm. A res_high_po minimum load of about 8 uA and the leakage sink (18 uA at tt) keep about 30 uA in the pass device.
+     - The tail and the stage-2 current follow the load through a sense copy of the pass device, so with no load the unity-gain frequency falls with the pass device's gm. A res_high_po minimum load of about 7 uA and the leakage sink (18 uA at tt) keep about 30 uA in the pass device.
      - iq at tt: settles, 58.4 uA. loop at no load, printed and not judged: tt 60 deg at FB and 33 deg at G; ss_cold 0.5 deg at G with a slowly decaying step; no row judges this, and the design notes describe it.
    * - R4
      - A Tian probe opens only the outer loop, so a regulator whose inner loops have right-half-plane poles can still read a large margin.

@@ -200,7 +200,7 @@ mult=1}
 C {devices/lab_pin.sym} 1600 -230 0 1 {name=l60 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1600 -170 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {about 8 uA; with the leakage sink it holds the pass device near 30 uA with no load at tt} 1640 -210 0 0 0.25 0.25 {}
+T {about 7 uA; with the leakage sink it holds the pass device near 30 uA with no load at tt} 1640 -210 0 0 0.25 0.25 {}
 
 T {leakage-tracking load} 1000 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 80 0 0 {name=MREPLICA
