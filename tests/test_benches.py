@@ -286,3 +286,77 @@ def test_iq_resistor(run_bench):
 def test_iq_ripple(run_bench):
     run = run_bench("iq", "iq_ripple")
     assert_failed(run, "output varies")
+
+
+# overload
+OVERLOAD_SHORT_OHM = 0.2
+OVERLOAD_LOAD_OHM = 12e3
+OVERLOAD_TARGET_V = 1.2
+# The stiff edge of the ideal stand-ins leaves a few tenths of a millivolt of overshoot in the simulator.
+OVERLOAD_PEAK_TOLERANCE_V = 5e-4
+
+
+def short_ma(limit_a):
+    """Return the part of a limited current that flows through the short rather than the load."""
+    return 1e3 * limit_a * OVERLOAD_LOAD_OHM / (OVERLOAD_LOAD_OHM + OVERLOAD_SHORT_OHM)
+
+
+def behind_output(target_v, output_ohm):
+    return target_v * OVERLOAD_LOAD_OHM / (OVERLOAD_LOAD_OHM + output_ohm)
+
+
+def test_overload_limit(run_bench):
+    parameters = read_parameters("overload_limit")
+    run = run_bench("overload", "overload_limit")
+    assert run.returncode == 0, run.log
+    assert run.figures.get("i_short_ma") == [pytest.approx(short_ma(parameters["i_limit"]), rel=1e-3)]
+    assert run.figures.get("i_short_peak_ma") == [pytest.approx(short_ma(parameters["i_limit"]), rel=1e-3)]
+    expected_v = behind_output(OVERLOAD_TARGET_V, parameters["r_output"])
+    assert run.figures.get("peak_v") == [pytest.approx(expected_v, abs=OVERLOAD_PEAK_TOLERANCE_V)]
+
+
+def test_overload_resistive(run_bench):
+    parameters = read_parameters("overload_resistive")
+    shorted_ohm = parallel(OVERLOAD_SHORT_OHM, OVERLOAD_LOAD_OHM)
+    expected_ma = 1e3 * OVERLOAD_TARGET_V / (parameters["r_output"] + shorted_ohm) * shorted_ohm / OVERLOAD_SHORT_OHM
+    run = run_bench("overload", "overload_resistive")
+    assert run.returncode == 0, run.log
+    assert run.figures.get("i_short_ma") == [pytest.approx(expected_ma, rel=1e-3)]
+    assert run.figures.get("i_short_peak_ma") == [pytest.approx(expected_ma, rel=1e-3)]
+    expected_v = behind_output(OVERLOAD_TARGET_V, parameters["r_output"])
+    assert run.figures.get("peak_v") == [pytest.approx(expected_v, abs=OVERLOAD_PEAK_TOLERANCE_V)]
+
+
+def test_overload_foldback(run_bench):
+    parameters = read_parameters("overload_foldback")
+    run = run_bench("overload", "overload_foldback")
+    assert run.returncode == 0, run.log
+    # Check the settled current against the fold-back, and the peak against the limit before it.
+    assert run.figures.get("i_short_ma") == [pytest.approx(short_ma(parameters["limit_settled"]), rel=1e-3)]
+    assert run.figures.get("i_short_peak_ma") == [pytest.approx(short_ma(parameters["limit_peak"]), rel=1e-3)]
+    # The start-up overshoot to 1.35 V lies before the window, so only the bump after release counts.
+    expected_v = behind_output(OVERLOAD_TARGET_V + parameters["bump"], parameters["r_output"])
+    assert run.figures.get("peak_v") == [pytest.approx(expected_v, abs=OVERLOAD_PEAK_TOLERANCE_V)]
+
+
+def test_overload_late(run_bench):
+    run = run_bench("overload", "overload_late")
+    assert_failed(run, "does not recover")
+
+
+def test_overload_latch(run_bench):
+    run = run_bench("overload", "overload_latch")
+    assert_failed(run, "does not recover")
+
+
+def test_overload_unsettled(run_bench):
+    run = run_bench("overload", "overload_unsettled")
+    assert_failed(run, "not settled before the short")
+    assert "i_short_ma" not in run.figures
+
+
+def test_overload_wandering(run_bench):
+    run = run_bench("overload", "overload_wandering")
+    assert_failed(run, "short current not settled")
+    assert "i_short_ma" not in run.figures
+
