@@ -360,3 +360,37 @@ def test_overload_wandering(run_bench):
     assert_failed(run, "short current not settled")
     assert "i_short_ma" not in run.figures
 
+
+# dropout
+DROPOUT_DIPS_V = [1.0, 0.8]
+DROPOUT_RAMP_S = 10e-6
+DROPOUT_TARGET_V = 1.2
+DROPOUT_LOAD_OHM = 12e3
+
+
+def dropout_peak(parameters, dip_v):
+    """Return the plateau of the slope stand-in during the recovery ramp, behind its output resistor."""
+    slope_v_per_s = (SUPPLY_V - dip_v) / DROPOUT_RAMP_S
+    time_constant_s = parameters["r_slope"] * parameters["c_slope"]
+    target_v = DROPOUT_TARGET_V + parameters["slope_gain"] * time_constant_s * slope_v_per_s
+    return target_v * DROPOUT_LOAD_OHM / (DROPOUT_LOAD_OHM + parameters["r_output"])
+
+
+def test_dropout_slope(run_bench):
+    parameters = read_parameters("dropout_slope")
+    expected = [dropout_peak(parameters, dip_v) for dip_v in DROPOUT_DIPS_V]
+    assert expected[1] - expected[0] > 0.01
+    run = run_bench("dropout", "dropout_slope")
+    assert run.returncode == 0, run.log
+    assert run.figures.get("peak_v") == [pytest.approx(value, abs=1e-4) for value in expected]
+
+
+def test_dropout_stuck(run_bench):
+    run = run_bench("dropout", "dropout_stuck")
+    assert_failed(run, "does not recover")
+
+
+def test_dropout_unsettled(run_bench):
+    run = run_bench("dropout", "dropout_unsettled")
+    assert_failed(run, "not settled before the dip")
+    assert "peak_v" not in run.figures
