@@ -28,6 +28,11 @@ let pm_lowest = 1000
 
 * analysis
 foreach load 0.1m 0.3m 1m 3m 5m 0
+  if $load eq 0
+    set tail = _noload_deg
+  else
+    set tail = _deg
+  end
   alterparam iload = $load
   reset
   op
@@ -36,6 +41,7 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     quit 1
   end
   destroy all
+  let lowest = 1000
 
   foreach break fb g
     * run the voltage injection
@@ -55,12 +61,15 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     alter iprobe_$break acmag = 0
 
     * combine into the loop gain
+    * cph unwraps the phase from the lowest frequency, so a loop past the critical point reads negative.
     let product = {$voltage_plot}.i_voltage*v_current - {$voltage_plot}.v_voltage*i_current
     let gain = -1/(1 - 1/(2*product - {$voltage_plot}.v_voltage - i_current))
     let gain_db = db(gain)
     let phase = 180/pi*cph(gain)
 
     * find the lowest margin over every unity crossing
+    * The gate break leaves VOUT-Cm1-Y-X-Cm2 closed, so the loop opened there can have right-half-plane
+    * poles, whose phase rises from DC and can read above 180 deg. The step below judges such a loop.
     let count = length(gain_db)
     let index = 0
     let crossings = 0
@@ -68,13 +77,8 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     let crossover = 0
     while index < count - 1
       if (gain_db[index] ge 0) & (gain_db[index + 1] lt 0)
-        * Interpolate to the crossing and take the distance to the critical point modulo 360 degrees.
-        * The gate break leaves VOUT-Cm1-Y-X-Cm2 closed, so the opened loop has right-half-plane poles
-        * and its phase rises from DC; whether the loop is stable is judged by the step below.
         let fraction = gain_db[index]/(gain_db[index] - gain_db[index + 1])
-        let crossing_phase = phase[index] + fraction*(phase[index + 1] - phase[index])
-        let wrapped = crossing_phase - 360*floor((crossing_phase + 180)/360)
-        let candidate = 180 - abs(wrapped)
+        let candidate = 180 + phase[index] + fraction*(phase[index + 1] - phase[index])
         let crossings = crossings + 1
         if candidate < margin
           let margin = candidate
@@ -90,50 +94,115 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     let dc_gain_db = gain_db[0]
     let crossover_mhz = crossover/1e6
     echo loop: load $load break $break dc_gain_db $&dc_gain_db crossover_mhz $&crossover_mhz margin $&margin
-    if $load eq 0
-      echo "pm_noload_deg = $&margin"
-    else
-      echo "pm_deg = $&margin"
-      if margin < pm_lowest
-        let pm_lowest = margin
-      end
+    echo "{$break}_margin{$tail} = $&margin"
+    if margin < lowest
+      let lowest = margin
     end
     destroy all
   end
 
-  * check that a small reference step decays
-  * A loop with right-half-plane poles can still show a margin at a break, so its ringing must die out.
-  tran 5n 15u 0 20n
+  * run a small reference step
+  tran 5n 15u 0 2n
   let last = length(time) - 1
   if time[last] < 14.9u
     echo loop: step transient stopped early at load $load
     quit 1
   end
-  let final = mean(v(vout)[last-40,last])
-  let deviation = abs(v(vout) - final)
-  let early = -1
-  let late = -1
-  meas tran early max deviation from=1.5u to=4u
-  meas tran late max deviation from=11u to=14u
-  if (early < 0) | (late < 0)
-    echo loop: step measure failed at load $load
+
+  * take the slope of FB after the edge
+  * The loop holds FB to VREF, so the divider's slow R1*Cbp settling, half of the step at VOUT, is small
+  * at FB and smaller still in its slope.
+  linearize v(fb)
+  let slope = deriv(v(fb))
+  let count = length(slope)
+  let index = 0
+  while time[index] < 1.03u
+    let index = index + 1
+  end
+  let largest = vecmax(abs(slope[index, count - 1]))
+  let responds = largest gt 10m/14u
+  if responds = 0
+    echo loop: no step response at FB at load $load
     quit 1
   end
-  let early_mv = 1000*early
-  let late_mv = 1000*late
-  echo loop: load $load step early_mv $&early_mv late_mv $&late_mv
-  let decays = 0
-  if (late < 0.5*early) | (late < 0.2m)
-    let decays = 1
+
+  * skip the edge's own coupling
+  * The 10 ns edge reaches FB directly through the input pair and rings there for a few tens of
+  * nanoseconds at a third of the loop's slope, so reading starts where the slope first passes half its
+  * largest value. A growing ring then starts late, which still leaves its largest peaks.
+  while abs(slope[index]) < 0.5*largest
+    let index = index + 1
   end
-  if $load eq 0
-    * report only: the specification's load range starts at 0.1 mA
-    echo "step_noload_decays = $&decays"
-  else
-    if decays = 0
-      echo loop: ringing does not decay at load $load
-      quit 1
+
+  * find the ring's peaks in the slope
+  * Peaks count only once the slope has turned back by 1% of its largest value. The R1*Cbp settling and
+  * the solver's noise stay near 0.1% there, so a ring that never rises above this floor reads as no ring.
+  let floor = 0.01*largest
+  let direction = 2*(slope[index] gt 0) - 1
+  let extreme = slope[index]
+  let peaks = 0
+  let first = 0
+  let second = 0
+  let third = 0
+  let zeta = 1
+  while index < count
+    let value = slope[index]
+    if direction*(value - extreme) > 0
+      let extreme = value
+    else
+      if direction*(extreme - value) > floor
+        let first = second
+        let second = third
+        let third = extreme
+        let peaks = peaks + 1
+
+        * take the damping of each full period, and of the first half period if no more follows
+        * A full period cancels the offset that the slow settling gives rising against falling peaks.
+        if peaks ge 2
+          if second*third ge 0
+            echo loop: ring peaks at load $load do not alternate about zero
+            quit 1
+          end
+        end
+        if peaks ge 3
+          let decrement = ln(first/third)
+          let damping = decrement/sqrt(4*pi^2 + decrement^2)
+          if (peaks = 3) | (damping < zeta)
+            let zeta = damping
+          end
+        end
+        if peaks = 2
+          let decrement = ln(-second/third)
+          let zeta = decrement/sqrt(pi^2 + decrement^2)
+        end
+        let direction = -direction
+        let extreme = value
+      end
     end
+    let index = index + 1
+  end
+
+  * check that the ring has died out or left enough peaks
+  let settled = vecmax(abs(slope[count - 200, count - 1])) lt floor
+  if (settled = 0) & (peaks < 3)
+    echo loop: too few ring peaks to read at load $load, $&peaks before the end of the step
+    quit 1
+  end
+
+  * turn the lowest damping into an equivalent margin
+  * This is the phase margin of a second-order loop with the same closed-loop damping. No ring peak at
+  * all reads as critically damped, and a growing ring as a negative damping.
+  let step_margin = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+  echo loop: load $load step peaks $&peaks zeta $&zeta
+  echo "step_margin{$tail} = $&step_margin"
+  if step_margin < lowest
+    let lowest = step_margin
+  end
+
+  * take the lowest of the three measures
+  echo "pm{$tail} = $&lowest"
+  if ($load ne 0) & (lowest < pm_lowest)
+    let pm_lowest = lowest
   end
   destroy all
 end
