@@ -111,12 +111,13 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
 
   * take the slope of FB after the edge
   * The loop holds FB to VREF, so the divider's slow R1*Cbp settling, half of the step at VOUT, is small
-  * at FB and smaller still in its slope.
+  * at FB and smaller still in its slope. The edge reaches FB through the input pair's capacitance, and FB
+  * falls back over the next few tens of nanoseconds, so reading starts 50 ns after the edge.
   linearize v(fb)
   let slope = deriv(v(fb))
   let count = length(slope)
   let index = 0
-  while time[index] < 1.03u
+  while time[index] < 1.06u
     let index = index + 1
   end
   let largest = vecmax(abs(slope[index, count - 1]))
@@ -126,19 +127,11 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     quit 1
   end
 
-  * skip the edge's own coupling
-  * The 10 ns edge reaches FB directly through the input pair and rings there for a few tens of
-  * nanoseconds at a third of the loop's slope, so reading starts where the slope first passes half its
-  * largest value. A growing ring then starts late, which still leaves its largest peaks.
-  while abs(slope[index]) < 0.5*largest
-    let index = index + 1
-  end
-
   * find the ring's peaks in the slope
   * Peaks count only once the slope has turned back by 1% of its largest value. The R1*Cbp settling and
   * the solver's noise stay near 0.1% there, so a ring that never rises above this floor reads as no ring.
   let floor = 0.01*largest
-  let direction = 2*(slope[index] gt 0) - 1
+  let direction = 2*(slope[index + 1] gt slope[index]) - 1
   let extreme = slope[index]
   let peaks = 0
   let first = 0
@@ -156,24 +149,22 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
         let third = extreme
         let peaks = peaks + 1
 
-        * take the damping of each full period, and of the first half period if no more follows
-        * A full period cancels the offset that the slow settling gives rising against falling peaks.
+        * take the damping of the last full period, or of a half period if no more follows
+        * The last period belongs to the slowest mode. It compares two peaks on the same side of zero,
+        * which the slow settling shifts alike, where the halves of a period alternate between two values.
         if peaks ge 2
           if second*third ge 0
             echo loop: ring peaks at load $load do not alternate about zero
             quit 1
           end
         end
-        if peaks ge 3
-          let decrement = ln(first/third)
-          let damping = decrement/sqrt(4*pi^2 + decrement^2)
-          if (peaks = 3) | (damping < zeta)
-            let zeta = damping
-          end
-        end
         if peaks = 2
           let decrement = ln(-second/third)
           let zeta = decrement/sqrt(pi^2 + decrement^2)
+        end
+        if peaks ge 3
+          let decrement = ln(first/third)
+          let zeta = decrement/sqrt(4*pi^2 + decrement^2)
         end
         let direction = -direction
         let extreme = value
@@ -182,14 +173,14 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     let index = index + 1
   end
 
-  * check that the ring has died out or left enough peaks
+  * check that the ring has died out over the last microsecond or left enough peaks
   let settled = vecmax(abs(slope[count - 200, count - 1])) lt floor
   if (settled = 0) & (peaks < 3)
-    echo loop: too few ring peaks to read at load $load, $&peaks before the end of the step
+    echo loop: only $&peaks ring peaks at load $load before the step ends
     quit 1
   end
 
-  * turn the lowest damping into an equivalent margin
+  * turn the damping into an equivalent margin
   * This is the phase margin of a second-order loop with the same closed-loop damping. No ring peak at
   * all reads as critically damped, and a growing ring as a negative damping.
   let step_margin = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
