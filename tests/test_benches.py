@@ -117,74 +117,193 @@ def assert_failed(run, reason):
 
 # loop
 LOOP_LOADS = 5
-LOOP_BREAKS = 2
 MARGIN_TOLERANCE_DEG = 1.5
+STEP_WINDOW_S = 14e-6
+DIVIDER_TOP_OHM = 200e3
 
 
 def loop_poles(parameters):
     return [value for name, value in parameters.items() if name.startswith("pole")]
 
 
-def loop_gain(frequency, parameters):
-    gain = 0.5 * parameters["gain"] * parameters["pass_gain"] * np.ones_like(frequency, dtype=complex)
+def loop_polynomials(parameters):
+    """Return the numerators of the loop gain at the FB and G breaks and their denominators, in s (rad/s).
+
+    The plant from G_PASS to VOUT is P = pass_gain/D. The divider is 0.5 with the amplifier's input, and
+    a bypass across its top resistor makes it 0.5*(1 + s*tau)/(1 + s*tau/2). A path of gain `local` from
+    VOUT to the amplifier's output is opened by the G break only.
+    """
+    plant = np.array([1.0])
     for pole in loop_poles(parameters):
-        gain = gain / (1 + 1j * frequency / pole)
-    return gain
+        plant = np.polymul(plant, [1 / (2 * math.pi * pole), 1])
+    if "resonance" in parameters:
+        omega = 2 * math.pi * parameters["resonance"]
+        plant = np.polymul(plant, [1 / omega**2, 2 * parameters["damping"] / omega, 1])
+    tau = DIVIDER_TOP_OHM * parameters.get("c_bypass", 0.0)
+    divider_numerator = 0.5 * np.array([tau, 1])
+    divider_denominator = np.array([tau / 2, 1])
+    gain = parameters["gain"]
+    pass_gain = parameters["pass_gain"]
+    local = parameters.get("local", 0.0)
+
+    gate_numerator = pass_gain * np.polyadd(gain * divider_numerator, local * divider_denominator)
+    gate_denominator = np.polymul(divider_denominator, plant)
+    feedback_numerator = pass_gain * gain * divider_numerator
+    feedback_denominator = np.polymul(divider_denominator, np.polyadd(plant, [local * pass_gain]))
+    return {"fb": (feedback_numerator, feedback_denominator), "g": (gate_numerator, gate_denominator)}
 
 
-def phase_margin(parameters):
-    """Return the exact margin 180 + phase at |T| = 1, found by bisection in log frequency."""
-    low, high = 1.0, 1e12
-    assert abs(loop_gain(np.array(low), parameters)) > 1 > abs(loop_gain(np.array(high), parameters))
-    for _ in range(200):
+def loop_gain(frequency, polynomials):
+    s = 2j * math.pi * frequency
+    numerator, denominator = polynomials
+    return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+
+def loop_margin(polynomials):
+    """Return 180 deg plus the phase at the single unity crossing, unwrapped from 1 Hz."""
+    frequency = np.logspace(0, 10, 100_001)
+    gain = loop_gain(frequency, polynomials)
+    crossings = np.flatnonzero((abs(gain[:-1]) >= 1) & (abs(gain[1:]) < 1))
+    assert len(crossings) == 1, "stand-in has no single unity crossing"
+    unwrapped = np.degrees(np.unwrap(np.angle(gain)))
+
+    # bisect in log frequency to the crossing
+    low, high = frequency[crossings[0]], frequency[crossings[0] + 1]
+    for _ in range(100):
         middle = math.sqrt(low * high)
-        if abs(loop_gain(np.array(middle), parameters)) > 1:
+        if abs(loop_gain(np.array(middle), polynomials)) >= 1:
             low = middle
         else:
             high = middle
-    # Sum the pole angles instead of taking the angle of T, so a margin below zero is not wrapped.
-    return 180 - sum(math.degrees(math.atan(low / pole)) for pole in loop_poles(parameters))
+    # Place the exact phase on the unwrapped branch of the grid point below.
+    phase = math.degrees(np.angle(loop_gain(np.array(low), polynomials)))
+    phase += 360 * round((unwrapped[crossings[0]] - phase) / 360)
+    return 180 + phase
 
 
-@pytest.mark.parametrize("case", ["loop_margin_76", "loop_margin_52"])
-def test_loop_margin(run_bench, case):
-    expected = phase_margin(read_parameters(case))
-    run = run_bench("loop", case)
+def closed_loop_damping(polynomials):
+    """Return the damping of the closed loop's single complex pair."""
+    numerator, denominator = polynomials
+    roots = np.roots(np.polyadd(denominator, numerator))
+    pairs = roots[roots.imag > 1e-9 * abs(roots)]
+    assert len(pairs) == 1, f"stand-in has {len(pairs)} complex pairs"
+    return -pairs[0].real / abs(pairs[0])
+
+
+def equivalent_margin(damping):
+    """Return the phase margin of the second-order loop with this closed-loop damping."""
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping**4) - 2 * damping**2)))
+
+
+def loop_answer(case):
+    """Return the margins at both breaks and the step's equivalent margin of a stand-in."""
+    polynomials = loop_polynomials(read_parameters(case))
+    margins = {name: loop_margin(pair) for name, pair in polynomials.items()}
+    # Both breaks close the same loop, so either gives the closed loop's poles.
+    step = equivalent_margin(closed_loop_damping(polynomials["g"]))
+    return margins, step
+
+
+def assert_loop_figures(run, margins, step):
     assert run.returncode == 0, run.log
-    margins = run.figures.get("pm_deg", [])
-    noload = run.figures.get("pm_noload_deg", [])
-    assert len(margins) == LOOP_LOADS * LOOP_BREAKS
-    assert len(noload) == LOOP_BREAKS
-    for margin in margins + noload:
-        assert margin == pytest.approx(expected, abs=MARGIN_TOLERANCE_DEG)
-    assert run.figures.get("step_noload_decays") == [1]
+    lowest = min(margins["fb"], margins["g"], step)
+    for suffix, count in (("deg", LOOP_LOADS), ("noload_deg", 1)):
+        expected = {
+            f"fb_margin_{suffix}": margins["fb"],
+            f"g_margin_{suffix}": margins["g"],
+            f"step_margin_{suffix}": step,
+            f"pm_{suffix}": lowest,
+        }
+        for name, value in expected.items():
+            assert run.figures.get(name) == [pytest.approx(value, abs=MARGIN_TOLERANCE_DEG)] * count, name
+
+
+@pytest.mark.parametrize("case", ["loop_margin_76", "loop_margin_52", "loop_damping_20", "loop_slow_settling"])
+def test_loop_margin(run_bench, case):
+    margins, step = loop_answer(case)
+    assert_loop_figures(run_bench("loop", case), margins, step)
+
+
+def test_loop_damping_cases_differ():
+    # Check that the stand-ins span overdamped to lightly damped, so a swapped damping reading shows.
+    steps = [loop_answer(case)[1] for case in ("loop_margin_76", "loop_margin_52", "loop_damping_20")]
+    assert steps[0] > 75 and 50 < steps[1] < 53 and steps[2] < 25
+
+
+def test_loop_slow_settling_case():
+    # Check that the bypass gives a slow real closed-loop pole near 1/(2*pi*tau).
+    polynomials = loop_polynomials(read_parameters("loop_slow_settling"))
+    numerator, denominator = polynomials["g"]
+    roots = np.roots(np.polyadd(denominator, numerator))
+    slowest = roots[np.argmin(abs(roots))]
+    assert slowest.imag == 0 and 40e3 < -slowest.real / (2 * math.pi) < 60e3
+
+
+@pytest.mark.parametrize("case", ["loop_gate_lower", "loop_feedback_lower"])
+def test_loop_lowest_break(run_bench, case):
+    margins, step = loop_answer(case)
+    assert abs(margins["fb"] - margins["g"]) > 10
+    assert_loop_figures(run_bench("loop", case), margins, step)
 
 
 def test_loop_no_crossing(run_bench):
-    parameters = read_parameters("loop_no_crossing")
+    polynomials = loop_polynomials(read_parameters("loop_no_crossing"))
     frequency = np.logspace(0, 10, 1001)
-    assert np.all(abs(loop_gain(frequency, parameters)) < 1)
+    assert np.all(abs(loop_gain(frequency, polynomials["fb"])) < 1)
     run = run_bench("loop", "loop_no_crossing")
     assert_failed(run, "no unity crossing")
 
 
-def test_loop_oscillating_fails(run_bench):
-    assert phase_margin(read_parameters("loop_oscillating")) < 0
+def test_loop_growing_ring(run_bench):
+    margins, step = loop_answer("loop_oscillating")
+    assert step < 0
     run = run_bench("loop", "loop_oscillating")
-    assert run.returncode != 0, "deck passed an oscillating loop"
-    assert any(reason in run.log for reason in ("does not decay", "no unity crossing", "stopped early")), run.log
+    assert run.returncode == 0, run.log
+    for name in ("step_margin_deg", "step_margin_noload_deg"):
+        for margin in run.figures.get(name, []):
+            assert margin == pytest.approx(step, abs=MARGIN_TOLERANCE_DEG)
+    assert len(run.figures.get("step_margin_deg", [])) == LOOP_LOADS
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the deck reports the distance to the critical point modulo "
-                   "360 degrees, because the gate break of the regulator opens a loop with right-half-plane poles; "
-                   "it prints +13.5 here, and the run still fails on its step check")
 def test_loop_negative_margin_reported(run_bench):
-    expected = phase_margin(read_parameters("loop_oscillating"))
+    expected = loop_answer("loop_oscillating")[0]["fb"]
     run = run_bench("loop", "loop_oscillating")
     margins = run.figures.get("pm_deg", [])
-    assert margins, "deck printed no margin before it failed"
+    assert margins, "deck printed no margin"
     for margin in margins:
         assert margin == pytest.approx(expected, abs=MARGIN_TOLERANCE_DEG)
+
+
+def test_loop_hidden_poles(run_bench):
+    # Both breaks read a healthy margin, yet the closed loop grows, so no margin of 45 deg may be printed.
+    margins, step = loop_answer("loop_hidden_poles")
+    assert min(margins.values()) > 45 and step < 0
+    run = run_bench("loop", "loop_hidden_poles")
+    assert_loop_figures(run, margins, step)
+    assert max(run.figures["pm_deg"] + run.figures["pm_noload_deg"]) < 45
+
+
+@pytest.mark.parametrize(
+    "case, reason",
+    [
+        ("loop_step_missing", "no step response"),
+        ("loop_step_stopped", "stopped early"),
+        ("loop_ring_slow", "before the step ends"),
+        ("loop_step_drifting", "do not alternate"),
+    ],
+)
+def test_loop_step_undecided(run_bench, case, reason):
+    run = run_bench("loop", case)
+    assert_failed(run, reason)
+    assert "pm_deg" not in run.figures, "deck printed a margin it could not judge"
+
+
+def test_loop_ring_slow_case():
+    # Check that the stand-in rings slower than the step window.
+    polynomials = loop_polynomials(read_parameters("loop_ring_slow"))
+    numerator, denominator = polynomials["g"]
+    roots = np.roots(np.polyadd(denominator, numerator))
+    assert 2 * math.pi / roots.imag.max() > STEP_WINDOW_S
 
 
 # start-up

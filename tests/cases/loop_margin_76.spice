@@ -1,5 +1,6 @@
 * Loop stand-in with a wide phase margin
-* Known answer: pm_deg and pm_noload_deg 76.40 at every load and break (T0 = 1000, poles 1 kHz and 4 MHz).
+* Known answer: fb_margin_deg and g_margin_deg 76.40 at every load (T0 = 1000, poles 1 kHz and 4 MHz). The closed loop's
+* damping is 0.9998, which leaves no ring peak, so step_margin_deg reads critically damped (76.35), as does pm_deg.
 * The loop gain is 0.5*gain*pass_gain/((1+s/pole1)(1+s/pole2)); VOUT regulates at 1.2 V for any gain.
 * Both breaks see finite impedances on either side, so every term of the Tian formula counts.
 .param pi=3.141592653589793

@@ -1,5 +1,6 @@
 * Loop stand-in that oscillates
-* Known answer: phase margin -13.53 deg (T0 = 1000, poles 1 kHz, 300 kHz and 300 kHz), so the run exits non-zero.
+* Known answer: fb_margin_deg, g_margin_deg and pm_deg -13.53 at every load (T0 = 1000, poles 1 kHz, 300 kHz and 300 kHz).
+* The closed loop's pair at +33 +- j366 kHz grows with damping -0.0905, so step_margin_deg reads -10.34.
 * The loop gain is 0.5*gain*pass_gain/((1+s/pole1)(1+s/pole2)(1+s/pole3)); VOUT regulates at 1.2 V for any gain.
 * Both breaks see finite impedances on either side, so every term of the Tian formula counts.
 .param pi=3.141592653589793
