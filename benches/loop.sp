@@ -10,7 +10,7 @@ xdut vin 0 vref vout fb fb_amp g g_pass 0 0 0 0 mosilo_core
 
 * probes
 * Tian probes: a series source with its plus side toward the receiving net, and a shunt source into
-* the driving net. Every loop passes through G, so the G break opens the Miller loops as well.
+* the driving net. The G break opens the Miller loops through the pass device as well.
 vprobe_fb fb_amp fb dc 0 ac 0
 iprobe_fb 0 fb dc 0 ac 0
 vprobe_g g_pass g dc 0 ac 0
@@ -29,9 +29,9 @@ let pm_lowest = 1000
 * analysis
 foreach load 0.1m 0.3m 1m 3m 5m 0
   if $load eq 0
-    set tail = _noload_deg
+    set suffix = _noload_deg
   else
-    set tail = _deg
+    set suffix = _deg
   end
   alterparam iload = $load
   reset
@@ -94,7 +94,7 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     let dc_gain_db = gain_db[0]
     let crossover_mhz = crossover/1e6
     echo loop: load $load break $break dc_gain_db $&dc_gain_db crossover_mhz $&crossover_mhz margin $&margin
-    echo "{$break}_margin{$tail} = $&margin"
+    echo "{$break}_margin{$suffix} = $&margin"
     if margin < lowest
       let lowest = margin
     end
@@ -120,6 +120,9 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
   while time[index] < 1.06u
     let index = index + 1
   end
+
+  * check that FB answers the step
+  * A step that settles inside the window reaches at least its mean slope, 10 mV over 14 us.
   let largest = vecmax(abs(slope[index, count - 1]))
   let responds = largest gt 10m/14u
   if responds = 0
@@ -129,7 +132,8 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
 
   * find the ring's peaks in the slope
   * Peaks count only once the slope has turned back by 1% of its largest value. The R1*Cbp settling and
-  * the solver's noise stay near 0.1% there, so a ring that never rises above this floor reads as no ring.
+  * the solver's noise stay near 0.1% there, so a ring below this floor, even one that never decays,
+  * reads as no ring.
   let floor = 0.01*largest
   let direction = 2*(slope[index + 1] gt slope[index]) - 1
   let extreme = slope[index]
@@ -149,9 +153,9 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
         let third = extreme
         let peaks = peaks + 1
 
-        * take the damping of the last full period, or of a half period if no more follows
-        * The last period belongs to the slowest mode. It compares two peaks on the same side of zero,
-        * which the slow settling shifts alike, where the halves of a period alternate between two values.
+        * read the damping of the last full period
+        * The last period belongs to the slowest mode, and its two peaks on the same side of zero shift
+        * alike with the slow settling. With only two peaks, a half period is read instead.
         if peaks ge 2
           if second*third ge 0
             echo loop: ring peaks at load $load do not alternate about zero
@@ -181,17 +185,17 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
   end
 
   * turn the damping into an equivalent margin
-  * This is the phase margin of a second-order loop with the same closed-loop damping. No ring peak at
-  * all reads as critically damped, and a growing ring as a negative damping.
+  * This is the phase margin of a second-order loop with the same closed-loop damping. A slope with a
+  * single peak and no ring reads as critically damped, and a growing ring as a negative damping.
   let step_margin = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
   echo loop: load $load step peaks $&peaks zeta $&zeta
-  echo "step_margin{$tail} = $&step_margin"
+  echo "step_margin{$suffix} = $&step_margin"
   if step_margin < lowest
     let lowest = step_margin
   end
 
   * take the lowest of the three measures
-  echo "pm{$tail} = $&lowest"
+  echo "pm{$suffix} = $&lowest"
   if ($load ne 0) & (lowest < pm_lowest)
     let pm_lowest = lowest
   end

@@ -259,10 +259,8 @@ def test_loop_growing_ring(run_bench):
     assert step < 0
     run = run_bench("loop", "loop_oscillating")
     assert run.returncode == 0, run.log
-    for name in ("step_margin_deg", "step_margin_noload_deg"):
-        for margin in run.figures.get(name, []):
-            assert margin == pytest.approx(step, abs=MARGIN_TOLERANCE_DEG)
-    assert len(run.figures.get("step_margin_deg", [])) == LOOP_LOADS
+    assert run.figures.get("step_margin_deg") == [pytest.approx(step, abs=MARGIN_TOLERANCE_DEG)] * LOOP_LOADS
+    assert run.figures.get("step_margin_noload_deg") == [pytest.approx(step, abs=MARGIN_TOLERANCE_DEG)]
 
 
 def test_loop_negative_margin_reported(run_bench):
