@@ -131,13 +131,14 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
   end
 
   * find the ring's peaks in the slope
-  * Peaks count only once the slope has turned back by 1% of its largest value. The R1*Cbp settling and
-  * the solver's noise stay near 0.1% there, so a ring below this floor, even one that never decays,
-  * reads as no ring.
+  * A peak counts when it lies 1% of the largest slope away from zero and the slope then turns back by as
+  * much. The R1*Cbp settling and the solver's noise stay near 0.1% there, so a ring below this floor, even
+  * one that never decays, reads as no ring, and a peak under it starts the count again.
   let floor = 0.01*largest
   let direction = 2*(slope[index + 1] gt slope[index]) - 1
   let extreme = slope[index]
   let peaks = 0
+  let counted = 0
   let first = 0
   let second = 0
   let third = 0
@@ -148,27 +149,32 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
       let extreme = value
     else
       if direction*(extreme - value) > floor
-        let first = second
-        let second = third
-        let third = extreme
-        let peaks = peaks + 1
+        if abs(extreme) lt floor
+          let peaks = 0
+        else
+          let first = second
+          let second = third
+          let third = extreme
+          let peaks = peaks + 1
+          let counted = counted + 1
 
-        * read the damping of the last full period
-        * The last period belongs to the slowest mode, and its two peaks on the same side of zero shift
-        * alike with the slow settling. With only two peaks, a half period is read instead.
-        if peaks ge 2
-          if second*third ge 0
-            echo loop: ring peaks at load $load do not alternate about zero
-            quit 1
+          * read the damping of the last full period
+          * The last period belongs to the slowest mode, and its two peaks on the same side of zero shift
+          * alike with the slow settling. With only two peaks, a half period is read instead.
+          if peaks ge 2
+            if second*third ge 0
+              echo loop: ring peaks at load $load do not alternate about zero
+              quit 1
+            end
           end
-        end
-        if peaks = 2
-          let decrement = ln(-second/third)
-          let zeta = decrement/sqrt(pi^2 + decrement^2)
-        end
-        if peaks ge 3
-          let decrement = ln(first/third)
-          let zeta = decrement/sqrt(4*pi^2 + decrement^2)
+          if peaks = 2
+            let decrement = ln(-second/third)
+            let zeta = decrement/sqrt(pi^2 + decrement^2)
+          end
+          if peaks ge 3
+            let decrement = ln(first/third)
+            let zeta = decrement/sqrt(4*pi^2 + decrement^2)
+          end
         end
         let direction = -direction
         let extreme = value
@@ -188,7 +194,7 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
   * This is the phase margin of a second-order loop with the same closed-loop damping. A slope with a
   * single peak and no ring reads as critically damped, and a growing ring as a negative damping.
   let step_margin = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
-  echo loop: load $load step peaks $&peaks zeta $&zeta
+  echo loop: load $load step peaks $&counted zeta $&zeta
   echo "step_margin{$suffix} = $&step_margin"
   if step_margin < lowest
     let lowest = step_margin
