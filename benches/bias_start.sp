@@ -1,29 +1,30 @@
 mosilo_bias start-up bench
+.include spice/mosilo.spice
 
 * sources
 .param tramp=10u
 vsupply VIN 0 pwl(0 0 {tramp} {vdd})
-vload_n load_n_drain 0 {vdd}
-vload_p load_p_drain 0 0
+vreference reference_source 0 pwl(0 0 {tramp} 0.6)
+rreference reference_source vref 1k
 
 * device under test
-xbias VIN 0 VBP VBN mosilo_bias
+* The bias block runs inside the whole regulator, so VBP carries the amplifier's real load.
+xdut VIN 0 vref vout fb fb g g 0 0 0 0 mosilo_core
 
 * load
-xload_p load_p_drain VBP VIN VIN sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=24 m=24
-xload_n load_n_drain VBN 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=17 m=17
-xload_r VBN vbn_filtered 0 sky130_fd_pr__res_high_po_0p35 L=502 mult=1 m=1
-xload_f load_n_drain vbn_filtered 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=3 m=3
+rload vout 0 12k
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 
 * sense
 * Hold the sense drain at VBN with a bench buffer, so the unit copy carries the master current.
-esense sense_hold 0 VBN 0 1
+esense sense_hold 0 xdut.vbn 0 1
 vsense sense_hold sense_drain 0
-xsense sense_drain VBN 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=1 m=1
+xsense sense_drain xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=1 m=1
 
 * analysis
 .control
 set num_threads=1
+save vsense#branch
 
 * run the 10 us ramp
 echo "run: 10 us ramp"

@@ -18,7 +18,7 @@ iprobe_g 0 g dc 0 ac 0
 
 * load
 * A DC sink is the hardest load for the loop; the nodeset keeps the operating point on the regulating branch.
-iload vout 0 {iload}
+bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 .nodeset v(vout)=1.2 v(fb)=0.6 v(fb_amp)=0.6
 

@@ -4,7 +4,7 @@
 * The loop bench breaks FB_DIV/FB_AMP and G_AMP/G_PASS with its probes; every loop runs through G.
 .subckt mosilo_core VIN VSS VREF VOUT FB_DIV FB_AMP G_AMP G_PASS TRIM0 TRIM1 TRIM2 TRIM3
 xbias VIN VSS VBP VBN mosilo_bias
-xamplifier VIN VSS VREF FB_AMP G_AMP VOUT VBP VBN mosilo_ea
+xamplifier VIN VSS VREF FB_AMP G_AMP G_PASS VOUT VBP mosilo_ea
 xpass VIN G_PASS VOUT mosilo_pass
 xdivider VOUT FB_DIV VSS VIN TRIM0 TRIM1 TRIM2 TRIM3 mosilo_divider
 .ends mosilo_core

@@ -480,6 +480,7 @@ def test_overload_wandering(run_bench):
 
 # dropout
 DROPOUT_DIPS_V = [1.0, 0.8]
+DROPOUT_FALLS = 2
 DROPOUT_RAMP_S = 10e-6
 DROPOUT_TARGET_V = 1.2
 DROPOUT_LOAD_OHM = 12e3
@@ -495,7 +496,8 @@ def dropout_peak(parameters, dip_v):
 
 def test_dropout_slope(run_bench):
     parameters = read_parameters("dropout_slope")
-    expected = [dropout_peak(parameters, dip_v) for dip_v in DROPOUT_DIPS_V]
+    # The stand-in does not depend on the fall, so both falls give the same two peaks.
+    expected = DROPOUT_FALLS * [dropout_peak(parameters, dip_v) for dip_v in DROPOUT_DIPS_V]
     assert expected[1] - expected[0] > 0.01
     run = run_bench("dropout", "dropout_slope")
     assert run.returncode == 0, run.log

@@ -10,14 +10,10 @@ C {devices/opin.sym} -340 -320 0 0 {name=p3 lab=VBP}
 C {devices/opin.sym} -340 -280 0 0 {name=p4 lab=VBN}
 T {mosilo_bias, beta-multiplier bias with start-up} -400 -680 0 0 0.4 0.4 {}
 T {Beta-multiplier core} -270 -580 0 0 0.3 0.3 {}
-T {Start-up, off once running} 530 -580 0 0 0.3 0.3 {}
+T {Start-up with no memory of an earlier supply} 530 -580 0 0 0.3 0.3 {}
 N 20 -480 420 -480 {lab=VIN}
-N 420 -480 820 -480 {lab=VIN}
-N 820 -480 1220 -480 {lab=VIN}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l1 sig_type=std_logic lab=VIN}
 N 20 300 420 300 {lab=VSS}
-N 420 300 1000 300 {lab=VSS}
-N 1000 300 1220 300 {lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=M3
 W=4
@@ -132,69 +128,50 @@ N 20 110 20 170 {lab=degeneration_3}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l15 sig_type=std_logic lab=degeneration_3}
 N 20 230 20 300 {lab=VSS}
 T {3 x L 21.2 sets 1 uA at tt} 60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M5
-W=1
-L=2
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MSTARTPULLUP1
+W=0.42
+L=8
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=pfet_01v8
-spiceprefix=X
-}
-N 820 -400 840 -400 {lab=VIN}
-C {devices/lab_pin.sym} 840 -400 0 1 {name=l16 sig_type=std_logic lab=VIN}
-T {W/L 1/2 kicks VBN while gate low} 840 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=M6
-W=4
+spiceprefix=X}
+C {devices/lab_pin.sym} 780 -400 0 0 {name=l1004 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -430 0 1 {name=l1005 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 820 -400 0 1 {name=l1006 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l1007 sig_type=std_logic lab=startup_stack}
+T {two 0.42/8 um in series pull the gate up with 0.1 to 1 uA} 860 -410 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -250 0 0 {name=MSTARTPULLUP2
+W=0.42
+L=8
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 780 -250 0 0 {name=l1008 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 820 -280 0 1 {name=l1009 sig_type=std_logic lab=startup_stack}
+C {devices/lab_pin.sym} 820 -250 0 1 {name=l1010 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 820 -220 0 1 {name=l1011 sig_type=std_logic lab=startup_gate}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -250 0 0 {name=MSTARTSENSE
+W=2
 L=4
 nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 1220 -400 1240 -400 {lab=VIN}
-C {devices/lab_pin.sym} 1240 -400 0 1 {name=l17 sig_type=std_logic lab=VIN}
-T {unit copy lifts gate once running} 1240 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=M7
+mult=2
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -250 0 0 {name=l1012 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1220 -280 0 1 {name=l1013 sig_type=std_logic lab=startup_gate}
+C {devices/lab_pin.sym} 1220 -250 0 1 {name=l1014 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -220 0 1 {name=l1015 sig_type=std_logic lab=VSS}
+T {two VBN units hold the gate low once the core runs} 1260 -260 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MSTART
 W=1
-L=0.5
+L=1
 nf=1
 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
 model=nfet_01v8
-spiceprefix=X
-}
-N 1220 -200 1240 -200 {lab=VSS}
-C {devices/lab_pin.sym} 1240 -200 0 1 {name=l18 sig_type=std_logic lab=VSS}
-T {off leakage holds gate low at DC} 1240 -155 0 0 0.2 0.2 {}
-N 820 -430 820 -480 {lab=VIN}
-N 1220 -430 1220 -480 {lab=VIN}
-N 820 -370 820 -260 {lab=VBN}
-N 820 -260 420 -260 {lab=VBN}
-C {devices/lab_pin.sym} 780 -400 0 0 {name=l19 sig_type=std_logic lab=startup_gate}
-C {devices/lab_pin.sym} 1180 -400 0 0 {name=l20 sig_type=std_logic lab=VBP}
-N 1220 -370 1220 -300 {lab=startup_gate}
-N 1220 -300 1220 -230 {lab=startup_gate}
-C {devices/lab_pin.sym} 1220 -300 0 1 {name=l21 sig_type=std_logic lab=startup_gate}
-C {devices/lab_pin.sym} 1180 -200 0 0 {name=l22 sig_type=std_logic lab=VSS}
-N 1220 -170 1220 300 {lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -40 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -70 0 1 {name=l23 sig_type=std_logic lab=startup_gate}
-N 1000 -10 1000 300 {lab=VSS}
-T {keeps gate low during the ramp} 1040 5 0 0 0.2 0.2 {}
+spiceprefix=X}
+C {devices/lab_pin.sym} 1180 -400 0 0 {name=l1016 sig_type=std_logic lab=startup_gate}
+C {devices/lab_pin.sym} 1220 -430 0 1 {name=l1017 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 1220 -400 0 1 {name=l1018 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1220 -370 0 1 {name=l1019 sig_type=std_logic lab=VSS}
+T {pulls VBP down while VBN is low, after any supply dip} 1260 -410 0 0 0.25 0.25 {}

@@ -15,9 +15,9 @@ C {devices/iopin.sym} -700 -750 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -700 -720 0 0 {name=p3 lab=INP sim_pinnumber=3}
 C {devices/ipin.sym} -700 -690 0 0 {name=p4 lab=INN sim_pinnumber=4}
 C {devices/opin.sym} -700 -660 0 0 {name=p5 lab=G sim_pinnumber=5}
-C {devices/iopin.sym} -700 -630 0 0 {name=p6 lab=VOUT sim_pinnumber=6}
-C {devices/ipin.sym} -700 -600 0 0 {name=p7 lab=VBP sim_pinnumber=7}
-C {devices/ipin.sym} -700 -570 0 0 {name=p8 lab=VBN sim_pinnumber=8}
+C {devices/iopin.sym} -700 -630 0 0 {name=p6 lab=VOUT sim_pinnumber=7}
+C {devices/ipin.sym} -700 -600 0 0 {name=p7 lab=VBP sim_pinnumber=8}
+C {devices/ipin.sym} -700 -570 0 0 {name=p8 lab=PASS_GATE sim_pinnumber=6}
 
 T {stage 1} -400 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -560 0 0 {name=MTAIL
@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} -220 -560 0 0 {name=l1 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} -180 -590 0 1 {name=l2 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -180 -560 0 1 {name=l3 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -180 -530 0 1 {name=l4 sig_type=std_logic lab=TAIL}
-T {8 units of VBPA: 5 uA with no load, 19 uA at 5 mA} -130 -570 0 0 0.25 0.25 {}
+T {8 units of VBPA: 3 uA with no load, 21 uA at 5 mA} -130 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -420 0 0 {name=M1
 W=50
 L=2
@@ -56,29 +56,29 @@ C {devices/lab_pin.sym} -80 -450 0 1 {name=l10 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -80 -420 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -80 -390 0 1 {name=l12 sig_type=std_logic lab=Y}
 T {L 2 um halves the pair's length modulation offset} -60 -430 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -300 -280 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -280 0 0 {name=M3
 W=16
 L=4
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -320 -280 0 0 {name=l13 sig_type=std_logic lab=DIODE1}
 C {devices/lab_pin.sym} -280 -310 0 1 {name=l14 sig_type=std_logic lab=DIODE1}
 C {devices/lab_pin.sym} -280 -280 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -280 -250 0 1 {name=l16 sig_type=std_logic lab=SOURCE3}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -280 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -280 0 0 {name=M4
 W=16
 L=4
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -120 -280 0 0 {name=l17 sig_type=std_logic lab=DIODE1}
 C {devices/lab_pin.sym} -80 -310 0 1 {name=l18 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -80 -280 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -250 0 1 {name=l20 sig_type=std_logic lab=SOURCE4}
-T {mirror W/L 16/4 keeps the diode node low with a 27 uA tail at ff_hot} -60 -290 0 0 0.25 0.25 {}
+T {lvt mirror keeps the tail 0.25 V above the diode node at fs, 1.98 V and 110 C} -60 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -280 -160 0 0 {name=R3
 L=5
 model=res_high_po_0p35
@@ -121,12 +121,12 @@ C {devices/lab_pin.sym} 580 -560 0 0 {name=l31 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 620 -590 0 1 {name=l32 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 620 -560 0 1 {name=l33 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l34 sig_type=std_logic lab=X}
-C {sky130_fd_pr/nfet_01v8.sym} 360 -280 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -280 0 0 {name=M6
 W=12
 L=4
 nf=1
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 340 -280 0 0 {name=l35 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 380 -310 0 1 {name=l36 sig_type=std_logic lab=Z}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 580 -280 0 0 {name=l39 sig_type=std_logic lab=GATE8}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l40 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {1.5 times the VBNA diode current: 2 uA with no load, 7 uA at 5 mA} 660 -290 0 0 0.25 0.25 {}
+T {1.5 times the VBNA diode current: 1.2 uA with no load, 8 uA at 5 mA} 660 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -120 0 0 {name=RF
 L=550
 model=res_high_po_0p35
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 1120 -560 0 1 {name=l50 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l51 sig_type=std_logic lab=G}
 T {16 uA sets the follower pole at light load; the pass cell adds a fiftieth of the load current} 1160 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=M9
-W=200
-L=0.5
+W=400
+L=1
 nf=10
 mult=1
 model=pfet_01v8_lvt
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1080 -380 0 0 {name=l52 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1120 -410 0 1 {name=l53 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1120 -380 0 1 {name=l54 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {own n-well at its source; wide for gm into the 8 pF pass gate} 1160 -390 0 0 0.25 0.25 {}
+T {own n-well at its source; L 1 um so its leakage lets G reach VIN, W 400 um for 120 uA at ss_cold} 1160 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CM1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l56 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l57 sig_type=std_logic lab=VOUT}
@@ -193,19 +193,19 @@ C {devices/lab_pin.sym} 1300 -230 0 1 {name=l58 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l59 sig_type=std_logic lab=VOUT}
 T {4.2 pF for the inner loop's margin at 0.1 mA} 1340 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 -200 0 0 {name=RLOAD
-L=150
+L=50
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1600 -230 0 1 {name=l60 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1600 -170 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l62 sig_type=std_logic lab=VSS}
-T {about 7 uA; with the leakage sink it holds the pass device near 30 uA with no load at tt} 1640 -210 0 0 0.25 0.25 {}
+T {about 25 uA: the pass device's gm with no load stays above what nested Miller needs} 1640 -210 0 0 0.25 0.25 {}
 
 T {leakage-tracking load} 1000 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 80 0 0 {name=MREPLICA
 W=20
-L=0.35
+L=0.6
 nf=4
 mult=15
 model=pfet_01v8_lvt
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 1080 80 0 0 {name=l70 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 50 0 1 {name=l71 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 80 0 1 {name=l72 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 110 0 1 {name=l73 sig_type=std_logic lab=LEAK}
-T {a tenth of the pass array, held off, leaks as the pass device does} 1160 70 0 0 0.25 0.25 {}
+T {3/20 of the pass array, held off, leaks as the pass device does} 1160 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 220 0 0 {name=MLEAKDIODE
 W=4
 L=0.5
@@ -230,14 +230,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MLEAKSINK
 W=4
 L=0.5
 nf=1
-mult=72
+mult=7
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 220 0 0 {name=l78 sig_type=std_logic lab=LEAK}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l79 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1420 220 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 250 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {72 copies: 18 uA at tt, 5.6 mA at ff_hot, so G never needs to reach VIN} 1460 210 0 0 0.25 0.25 {}
+T {7 copies: about the pass leakage at VSG 0, so G must reach VIN; 31 uA at ff_hot, nothing at tt} 1460 210 0 0 0.25 0.25 {}
 T {estimated wire loads} 300 0 0 0 0.4 0.4 {}
 C {devices/parax_cap.sym} 300 80 0 0 {name=CWIRE1 gnd=VSS value=10f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 300 70 0 1 {name=l63 sig_type=std_logic lab=TAIL}
@@ -257,18 +257,18 @@ T {G runs to the pass array, so it gets the longest wire} 940 70 0 0 0.25 0.25 {
 T {load-following bias} 1700 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 80 0 0 {name=MSENSE
 W=4
-L=0.35
+L=0.6
 nf=1
 mult=4
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 1680 80 0 0 {name=l82 sig_type=std_logic lab=G}
+C {devices/lab_pin.sym} 1680 80 0 0 {name=l82 sig_type=std_logic lab=PASS_GATE}
 C {devices/lab_pin.sym} 1720 50 0 1 {name=l83 sig_type=std_logic lab=SENSESOURCE}
 C {devices/lab_pin.sym} 1720 80 0 1 {name=l84 sig_type=std_logic lab=SENSESOURCE}
 C {devices/lab_pin.sym} 1720 110 0 1 {name=l85 sig_type=std_logic lab=VBNA}
-T {16 um, a 750th of the pass device: 4 uA at 5 mA} 1760 70 0 0 0.25 0.25 {}
+T {16 um, a 125th of the pass device; its gate is the pass gate, so the loop bench opens this loop too} 1760 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 220 0 0 {name=MCOPYP
-W=4
+W=1
 L=4
 nf=1
 mult=1
@@ -278,7 +278,7 @@ C {devices/lab_pin.sym} 1680 220 0 0 {name=l86 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1720 190 0 1 {name=l87 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1720 220 0 1 {name=l88 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1720 250 0 1 {name=l89 sig_type=std_logic lab=VBNA}
-T {1 uA sets the bias with no load} 1760 210 0 0 0.25 0.25 {}
+T {a quarter unit: low no-load bias keeps nested Miller stable with 25 uA in the pass device} 1760 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 80 0 0 {name=MLOCALN
 W=2
 L=4
@@ -328,11 +328,91 @@ C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=MLIMIT
 W=4
 L=4
 nf=1
-mult=4
+mult=5
 model=pfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 2280 220 0 0 {name=l105 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 2320 190 0 1 {name=l106 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2320 220 0 1 {name=l107 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2320 250 0 1 {name=l108 sig_type=std_logic lab=SENSESOURCE}
-T {caps the sense current near 4 uA, so a saturated pass device cannot run the bias away} 2360 210 0 0 0.25 0.25 {}
+T {caps the sense current near 5 uA, so a saturated pass device cannot run the bias away} 2360 210 0 0 0.25 0.25 {}
+T {current limit} 2600 -640 0 0 0.4 0.4 {}
+T {A 2000th of the pass device compares its current with the reference resistors at LIMIT. Above about 12 mA
+LIMIT falls and MCLAMP lifts X, so G rises. RFOLDBACK lowers the limit to about 7 mA with VOUT shorted,
+so the output comes back from a short without overshoot. MCLAMPSOURCE caps the clamp at the bias current,
+so a bias that is still starting cannot hold the pass device off.} 2600 -600 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -440 0 0 {name=MLIMITSENSE
+W=1
+L=0.6
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2680 -440 0 0 {name=l1004 sig_type=std_logic lab=PASS_GATE}
+C {devices/lab_pin.sym} 2720 -470 0 1 {name=l1005 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2720 -440 0 1 {name=l1006 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2720 -410 0 1 {name=l1007 sig_type=std_logic lab=LIMSENSE}
+T {a 2000th of the pass device} 2760 -450 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=MLIMITDIODE
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2680 -300 0 0 {name=l1008 sig_type=std_logic lab=LIMSENSE}
+C {devices/lab_pin.sym} 2720 -330 0 1 {name=l1009 sig_type=std_logic lab=LIMSENSE}
+C {devices/lab_pin.sym} 2720 -300 0 1 {name=l1010 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2720 -270 0 1 {name=l1011 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 -300 0 0 {name=MLIMITMIRROR
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2980 -300 0 0 {name=l1012 sig_type=std_logic lab=LIMSENSE}
+C {devices/lab_pin.sym} 3020 -330 0 1 {name=l1013 sig_type=std_logic lab=LIMIT}
+C {devices/lab_pin.sym} 3020 -300 0 1 {name=l1014 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3020 -270 0 1 {name=l1015 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3000 -460 0 0 {name=RLIMITREF
+L=200
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3000 -490 0 1 {name=l1016 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3000 -430 0 1 {name=l1017 sig_type=std_logic lab=LIMIT}
+C {devices/lab_pin.sym} 2980 -460 0 0 {name=l1018 sig_type=std_logic lab=VSS}
+T {about 190 kohm: the limit near 12 mA} 3040 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -300 0 0 {name=RFOLDBACK
+L=250
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3300 -330 0 1 {name=l1020 sig_type=std_logic lab=LIMIT}
+C {devices/lab_pin.sym} 3300 -270 0 1 {name=l1021 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 3280 -300 0 0 {name=l1022 sig_type=std_logic lab=VSS}
+T {about 230 kohm: folds the limit back as VOUT falls} 3340 -310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -560 0 0 {name=MCLAMPSOURCE
+W=4
+L=4
+nf=1
+mult=16
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -560 0 0 {name=l1024 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 3320 -590 0 1 {name=l1025 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3320 -560 0 1 {name=l1026 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3320 -530 0 1 {name=l1027 sig_type=std_logic lab=CLAMPSOURCE}
+T {16 units of VBP cap the clamp current} 3360 -570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -440 0 0 {name=MCLAMP
+W=4
+L=1
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3280 -440 0 0 {name=l1028 sig_type=std_logic lab=LIMIT}
+C {devices/lab_pin.sym} 3320 -470 0 1 {name=l1029 sig_type=std_logic lab=CLAMPSOURCE}
+C {devices/lab_pin.sym} 3320 -440 0 1 {name=l1030 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3320 -410 0 1 {name=l1031 sig_type=std_logic lab=X}

@@ -10,21 +10,21 @@ C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=G sim_pinnumber=2}
 C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=VOUT sim_pinnumber=3}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MPASS
 W=20
-L=0.35
+L=0.6
 nf=4
-mult=150
+mult=100
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 20 -230 0 1 {name=l2 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 20 -200 0 1 {name=l3 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l4 sig_type=std_logic lab=VOUT}
-T {3 mm of lvt gives 5 mA with 0.62 V of gate drive at ss_cold} 60 -210 0 0 0.25 0.25 {}
+T {2 mm at L 0.6 um: 5 mA with 0.81 V of gate drive at ss_cold, 20 uA of leakage at VSG 0 and ff_hot} 60 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MDIODE
 W=20
-L=0.35
+L=0.6
 nf=4
-mult=3
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=G}
