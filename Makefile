@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all netlists signoff unit test plots clean
+.PHONY: all netlists signoff crossings unit test plots clean
 
 all: netlists
 
@@ -33,6 +33,10 @@ signoff: netlists
 	  echo "signoff: $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+
+# run the benches at the crossings of the specification's ranges, outside CI
+crossings: netlists
+	signoff sim sweeps/crossings.toml startup bias_start trim loop noise psrr load iq overload dropout -j 3 --out build/signoff/crossings
 
 # draw the noise plot from the sign-off's noise run at tt
 plots: signoff

@@ -1,7 +1,9 @@
 Design review of mosilo
 =======================
 
-The plan was reviewed before design work by hand calculation, and a second review of the plan added one case.
+The plan was reviewed before design work by hand calculation, and a second review of the plan added one case (S1).
+The first circuit on transistors was then reviewed by running its benches at the corners and at crossings of the
+specification's ranges (V1 to V7), and the mended circuit was given to a reviewer who had no part in it (W rows).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it.
 Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netlists.
 "Open" means that the run shows the fault today and the row stands in ``signoff/pending``.
@@ -70,3 +72,38 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - major
      - ``mosilo_core`` brings the pass gate out as G_AMP and G_PASS, the loop bench breaks it as a second probe, and pm_deg is the lowest margin at FB or G over all loads.
      - loop at every corner: the gate break reads 58.2 to 60.9 deg at tt over the five loads (10 to 112 MHz crossovers); the lowest margin at every corner is now at FB.
+   * - V1
+     - With no load at ss_cold the pass device carried a few microamps, the gate break read 0.5 deg and a 10 mV reference step rang from 14 to 3.5 mV over 10 us.
+     - major
+     - Nested Miller needs the pass device's gm above about 2 gm2 CL/Cm2. The fixed part of the load-following bias is a quarter unit (MCOPYP 1/4 um), so gm1 and gm2 with no load are a quarter of before, and a res_high_po minimum load of about 25 uA sets the pass current at every corner.
+     - loop with no load at every corner, row ``phase_margin_noload`` (30 deg or more): 50.6 deg at tt, 54.8 at ss_cold, 33.3 at ff_hot; iq at every corner settles within 1 mV.
+   * - V2
+     - The 3 mm / 0.35 um lvt pass device leaked 0.6 mA at ff and 110 C and a sink of seven times that took 5.6 mA at ff_hot and 10 to 15 mA at fs, 1.98 V, 110 C.
+     - major
+     - The pass device is 2 mm at L 0.6 um (20 uA of leakage at VSG 0 and ff_hot, 0.81 V of gate drive at ss_cold). The follower is 400/1 um, so its own leakage no longer holds G below VIN. The sink is 7 copies of a 3/20 replica, about the pass leakage with its gate at VIN.
+     - iq at every corner, row ``quiescent_corners`` (120 uA or less): 49.9 uA at tt, 43.3 at ss_cold, 97.5 at ff_hot; the crossing fs, 1.98 V, 110 C reads 149.7 uA and stands in ``signoff/pending``.
+   * - V3
+     - At ss, 1.62 V and 110 C the noise bench read 40.4 nV/rtHz against 40.
+     - major
+     - The cap on the sense current rose from 4 to 5 units, so the tail and the second stage carry more current at 5 mA, and the lvt mirror leaves the room for it.
+     - noise at both supply and temperature ends of every corner, row ``noise_1m_crossings``: 24.6 to 36.7 nV/rtHz.
+   * - V4
+     - The loop bench read the gate break modulo 360 deg, its step check passed a ring falling four times in 10 us, and MSENSE's gate stayed on the driving side of the gate break.
+     - major
+     - The margin is read with the phase unwrapped, and a step margin from the damping of the reference step's ring joins the two breaks; ``pm_deg`` is the lowest of the three. MSENSE's gate is the amplifier's new port PASS_GATE on the pass side of the break. The amplifier's unused VBN port is gone, and the bias start-up bench runs the bias block inside the whole regulator.
+     - loop at every corner; the stand-in with a -13.5 deg margin and the stand-in whose breaks look healthy while its closed loop grows are tests in ``tests/``.
+   * - V5
+     - A short of VOUT through 0.2 ohm drew 125 mA at tt and 230 mA at ff_hot, and VOUT rose to 1.91 V at release.
+     - major
+     - A current limit: a 2000th of the pass device against a res_high_po reference at LIMIT clamps X through MCLAMP. RFOLDBACK from LIMIT to VOUT lowers the limit to 6 to 9 mA with VOUT shorted, so the 22 pF output is not charged at 12 mA when the short releases.
+     - overload at every corner, rows ``overload_current`` and ``overload_recovery``: 6.1 to 9.4 mA, peaks of 1.20 to 1.26 V.
+   * - V6
+     - At fs, 1.98 V and 110 C the tail sat 0.165 V above the mirror's diode node and line regulation read 5.0 mV/V.
+     - major
+     - The stage 1 mirror and M6 are nfet_01v8_lvt, which lowers the diode node by about 0.11 V.
+     - DC operating points of the schematic run by hand: the tail is 0.253 V above the diode node at fs, 1.98 V, 110 C and 5 mA, and 0.265 V or more elsewhere; load and line at the crossings in the design notes.
+   * - V7
+     - With VIN dipping to 0.8 V for 28 us and ramping back in 10 us, VOUT peaked at 1.395 V at tt and 1.319 V at ss_cold.
+     - major
+     - The current limit caps the pass current while the loop recovers, and the bias start-up no longer keeps a capacitor's memory of the old supply, so the bias restarts at once after a dip.
+     - dropout at every corner with falls of 1 and 2 us, row ``dropout_peak``: 1.20 to 1.26 V.

@@ -16,14 +16,14 @@ Each note is a design failure met while building the first circuit, with its cau
 
 ## Light load, leakage and the bias that follows the load
 
-**Pass device leakage at ff_hot (fixed).** The plan expected about 2 uA of leakage. With its gate at VIN, the 3 mm / 0.35 um lvt pass device leaks 580 uA at ff and 110 C, more than the 0.1 mA load, and the follower cannot lift G to VIN. At 0.1 mA the output then followed the input, so start-up, line, load, accuracy and the loop's operating point all failed at ff_hot. Attempts, with figures from `signoff sim` and single-device operating points:
+**Pass device leakage at ff_hot (first fix, replaced).** The plan expected about 2 uA of leakage. With its gate at VIN, the 3 mm / 0.35 um lvt pass device leaks 580 uA at ff and 110 C, more than the 0.1 mA load, and the follower cannot lift G to VIN. At 0.1 mA the output then followed the input, so start-up, line, load, accuracy and the loop's operating point all failed at ff_hot. Attempts, with figures from `signoff sim` and single-device operating points:
 
 1. L = 0.5 um. Leakage falls to 64 uA at VSG = 0, and 5 mA needs 0.73 V of gate drive at ss_cold. The follower cannot lift G close enough to VIN, though, and the output still sat at 1.25 to 1.38 V at 0.1 mA.
 2. The same device costs 43% more gate capacitance. The gate-break margin at tt fell from 46.3 to 37 deg, and a follower of 32 uA or a larger Cm2 did not bring it back.
 3. Back at L = 0.35 um, a fixed minimum load that covers 580 uA would break the quiescent limit by ten times.
 4. A load that tracks the leakage: MREPLICA, a tenth of the pass array held off, feeds an NMOS mirror (MLEAKDIODE, MLEAKSINK) that sinks from VOUT. With 12 copies G still stopped 48 mV below VIN at ff_hot and line regulation read 134 mV/V; 36 copies met line; 48 copies met line and load. With the load-following bias below, 72 copies are needed (line 0.85 mV/V, load 0.22 mV/mA at ff_hot).
 
-The cost, from DC operating points of the schematic netlists with no load, run by hand outside the sign-off: the sink takes 18 uA at tt, which counts as part of the minimum load, and 5.6 mA at ff_hot, so the regulator draws about 5.8 mA at ff_hot. No row limits the current at ff_hot.
+The cost, from DC operating points of the schematic netlists with no load, run by hand outside the sign-off: the sink took 18 uA at tt and 5.6 mA at ff_hot, so the regulator drew about 5.8 mA at ff_hot. The mended circuit below fixes this at the pass device.
 
 **No-load limit cycle (fixed at tt).** With no load the output swung by about 0.3 V. When the pass device turns off, the inner loop through Cm2 keeps running and pumps about 15 uA into VOUT, so the output climbs before the loop recovers. With little pass current, gm_pass/CL falls to the stage-2 zero gm2/Cm2, and the loop at the gate break becomes two integrators. Attempts in `signoff sim iq` and `loop` at tt:
 
@@ -37,7 +37,7 @@ The cost, from DC operating points of the schematic netlists with no load, run b
 
 **A larger tail reversed stage 1 at ff_hot again (fixed).** With about 27 uA in the tail at ff_hot, the 8/4 um mirror and its 11 kohm degeneration lifted the diode node to 0.91 V against a tail of 1.04 V. The output sat above 1.2 V at 5 mA, with 118 nV/rtHz and 3 dB of PSRR. The mirror is now 16/4 um with about 5.5 kohm (M6 12/4 um with about 7.3 kohm), and M5/M7 are 8/2 um so that X can rise close to VIN.
 
-**No-load margin at ss_cold (open).** With no load at ss_cold the leakage sink carries almost nothing and the pass device only about 7 uA. The gate break reads 0.5 deg and the VREF step rings down from 14 to 3.5 mV over 10 us (loop bench at ss_cold, printed and not judged). The quiescent row is judged at tt only, where the run settles.
+**No-load margin at ss_cold (fixed in the mended circuit).** With no load at ss_cold the leakage sink carried almost nothing and the pass device only about 7 uA. The gate break read 0.5 deg and the VREF step rang down from 14 to 3.5 mV over 10 us. The mended circuit below holds 54.8 deg there.
 
 **RC network benefit (fixed).** The first circuit lowered the noise by 1.74 dB against the 3 dB the specification asks, because VBN from the bias block was not the largest noise term at M8's gate. Attempts:
 
@@ -68,8 +68,50 @@ The noise bench must short RF across its own two nets. After RF moved to VBNA th
 
 **An AC source on the reference spoils the Tian probe.** With `ac 1` left on VREF for a noise run, the loop gain read -70 dB. Noise and loop are separate decks.
 
-**The margin was read at a grid point and could not go negative.** The first loop bench took the last point above unity gain, which overstated the margin by up to 3 deg. It also folded a phase past -180 deg into a positive margin. The tests on stand-in loops found both. The bench now interpolates to the crossing. It reports the distance to the critical point modulo 360 deg, because the gate break opens a loop with right-half-plane poles, whose phase rises from DC. Stability is judged by the reference step. The stand-in test that expects a negative margin for a plain three-pole loop stays in as a listed miss, and that case still fails its run on the step check.
+**The margin was read at a grid point and could not go negative.** The first loop bench took the last point above unity gain, which overstated the margin by up to 3 deg. It also folded a phase past -180 deg into a positive margin. The tests on stand-in loops found both. The bench then interpolated to the crossing but still read the distance to the critical point modulo 360 deg, so a plain three-pole loop with a margin of -13.5 deg printed +13.5.
+
+**The loop bench could call an unstable loop stable (fixed).** The gate break leaves the loop VOUT, Cm1, Y, X, Cm2 closed, so the loop it opens can have right-half-plane poles and its phase can rise from DC. The bench now unwraps the phase from 10 Hz, so a plain loop with a negative margin reads negative, and it adds a step margin: the damping of the reference step's ring, read from the slope of FB, turned into the margin of a second-order loop. `pm_deg` is the lowest of the feedback break, the gate break and the step. A gate break whose phase rises from DC prints values above 180 deg, which the step then overrides. A stand-in whose breaks both look healthy while its closed loop grows reads -50.4 deg.
 
 **ImageMagick's SVG renderer dropped colours and paths.** The first noise plot, written as SVG and converted by `magick`, came out with black grid lines and no curves. `scripts/plot_noise.py` now draws with ImageMagick's own primitives.
 
 **The accuracy check counted the start of the run.** Three of 90 samples failed a 1 mV settling check over the whole 20 us, because the output moves by about 1 mV as Cbp settles from the operating point. The check now covers the 5 us measurement window, with a bound of 0.1 mV.
+
+## Mended circuit
+
+Each note below is a failure met while mending the first circuit, with figures from a scratch copy of the netlists run through the kit's corner models, unless `signoff sim` or `signoff run` is named. Sizes in the scratch copy and the schematics were compared device by device before the sign-off runs.
+
+**A longer pass channel cost the inner loop its margin.** At L 0.8 um and 3 mm the leakage at ff and 110 C fell to 12 uA, but the gate break read 31 to 44 deg at 0.1 to 5 mA, because the follower pole gm9/CG fell under the inner loop's crossover. Followers of 24 and 32 uA did not bring the 5 mA margin above 40 deg. A 2 mm device at L 0.6 um gives the same gate drive at ss_cold (0.81 V at 5 mA) with half the gate area, 20 uA of leakage at VSG 0 at ff_hot and 55 uA at fs, 110 C.
+
+**The follower ran out of headroom at ss_cold.** At L 1 um and W 200 um it needed 0.74 V at the 127 uA that MDIODE gives it at 5 mA, and X sat at 0.07 V. W 400 um fixes it, and keeps its leakage low enough that G reaches within a few tens of millivolts of VIN at ff_hot. A shorter follower (0.7 um) leaked so much at fs and 110 C that the output sat at 1.26 V with no load.
+
+**A sink of twice the leakage broke the 120 uA row.** Fifteen copies of the replica took 67 uA at ff_hot (128 uA in all). Seven copies carry about the pass leakage at VSG 0; the replica's larger VDS adds some margin through DIBL.
+
+**Nested Miller with no load needs less amplifier, not more pass current.** With 23 uA in the pass device the no-load step rang at 2 MHz with a damping of about 0.12. The condition gm_pass > 2 gm2 CL/Cm2 asked for about 1.4 mS. Halving, then quartering, the fixed part of the load-following bias (MCOPYP from 4/4 to 1/4 um) lowered gm1 and gm2 with no load, and a 50 um res_high_po minimum load (about 25 uA) then held the no-load gate break at 35 to 46 deg in the scratch runs. The minimum load is a resistor because an NMOS sink would carry its bias line's noise to VOUT.
+
+**Stage 1 ran out of headroom at fs, 1.98 V and 110 C.** The lvt pair needs only 0.23 V there, so the tail sat 0.83 V above ground and Y could not rise far enough to pull G up: with no load VOUT sat 6 mV high. An lvt mirror (and M6, its copy) lowers the diode node by about 0.11 V and gives 0.253 V of headroom at that crossing at 5 mA.
+
+**The current limit held the pass device off after a dip.** At ss_cold after the 0.8 V dip, the bias block took about 45 us to restart, because its capacitor-held start-up gate kept its charge through the dip. While VBP was weak the limit's reference (a VBP mirror) was near zero, so the limit engaged at a few microamps and held G up; VOUT was still 1.18 V at 140 us. Three changes: the reference is a res_high_po resistor from VIN, so it exists without the bias; the clamp's current comes through MCLAMPSOURCE from VBP, so a weak bias gives a weak clamp; and the start-up has no capacitor. A weak PMOS pull-up (two 0.42/8 um in series, 0.1 to 1 uA) against an NMOS gated by VBN drives an NMOS that pulls VBP down whenever VBN is low.
+
+**A limit of a few times the load overshoots when a short releases.** 12 mA into 22 pF is 0.55 V per nanosecond, far faster than the loop can act, so the first limit (12 mA) released to 1.41 V at tt and 1.93 V at ff_hot. A flat limit near 7 mA stopped the overshoot, but its soft knee reached into 5 mA and load regulation read 0.3 to 9 mV/mA at the hot corners. RFOLDBACK from LIMIT to VOUT lowers the limit only as VOUT falls: 6.1 to 9.4 mA with VOUT shorted at the three corners, about 12 mA at 1.2 V.
+
+**The foldback gives a second operating point with an ideal current sink.** With a DC 5 mA sink the operating point found VOUT near -0.7 V, where the foldback takes the limit to zero. A real load cannot pull VOUT below ground, so the small-signal benches now use a sink that falls to zero at 0 V (5 mA times tanh(V/50 mV)), which is a plain 5 mA sink at 1.2 V. Start-up into a constant-current load needs the limit at 0 V above the load: it is 6.0 mA at ff_hot and 4.4 mA at fs, 1.98 V, 110 C, so at that crossing a 5 mA constant-current load may not start; a resistive load does.
+
+## Runs at the crossings
+
+`make crossings` runs the benches below on the schematic netlists at the crossings of the specification's ranges, outside CI, with the configuration `sweeps/crossings.toml` (fs and sf with nominal passives). Line regulation is not in that run, because its bench sweeps the supply itself. Figures in bold miss a row of the specification or of the project.
+
+| Crossing | iq (uA) | noise (nV/rtHz) | RC network (dB) | pm, 0.1 to 5 mA (deg) | pm with no load (deg) | PSRR (dB) | load (mV/mA) | short (mA) | after release (V) | after dip (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, 110 C | 47.1 | 36.7 | 5.0 | 51.0 | 49.5 | 30.0 | 0.012 | 8.5 | **1.316** | 1.231 |
+| ff, 1.98 V, -10 C | 56.5 | 24.6 | 3.1 | 53.3 | 46.0 | 34.1 | 0.009 | 8.6 | 1.229 | **1.346** |
+| ff, 1.62 V, 110 C | 90.7 | 32.1 | 3.5 | 51.0 | 33.3 | 32.7 | 0.021 | 9.9 | **1.553** | 1.224 |
+| fs, 1.98 V, 110 C | **165.6** | 37.0 | 4.8 | 53.4 | 51.9 | 27.7 | **0.497** | 4.4 | 1.201 | 1.249 |
+| sf, 1.98 V, 110 C | 52.5 | 32.4 | 4.0 | 49.9 | 49.1 | 32.1 | 0.016 | 6.6 | 1.200 | 1.247 |
+| ss, 1.8 V, 27 C, passives low | 61.9 | 25.2 | 2.7 | 49.4 | 51.5 | 35.1 | 0.008 | 13.4 | **1.535** | 1.267 |
+| ff, 1.8 V, 27 C, passives high | 42.4 | 33.0 | 5.3 | 55.3 | 47.8 | 29.3 | 0.016 | 6.2 | 1.200 | 1.263 |
+
+Start-up settled in 11 to 23 us with peaks of 1.200 V or less, except 1.253 V at fs, 1.98 V, 110 C; the bias started in 7.6 to 9.0 us; the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.7 dB with low passives at ss is recorded here. At fs, 1.98 V, 110 C with no load the pass leakage (55 uA at VSG 0) needs the sink at 80 uA, and G stops a few tens of millivolts short of VIN, so VOUT sits 7 mV high; the 0.5 mV/mA of load regulation there has the same cause. Each miss stands in `signoff/pending` with its figure.
+
+Cost of the compensating elements with no load, from DC operating points of the scratch netlists: the minimum load takes 21 to 27 uA at every corner and crossing; the leakage sink takes under 1 uA at tt, ss_cold and every cold or slow crossing, 26 to 31 uA at ff and 110 C, and 80 uA at fs, 1.98 V, 110 C.
+
+**Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (schematic, outside CI) gave 1.1890 to 1.2095 V over 400 values at 0.1 and 5 mA, with a sample sigma of 3.5 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
