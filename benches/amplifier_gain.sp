@@ -1,0 +1,52 @@
+* Error amplifier DC gain bench
+.include spice/mosilo.spice
+
+* sources
+.param iload=5m
+vin vin 0 {vdd}
+vplus inp 0 0.6
+xdut vin 0 inp inn g vout vbp vbn mosilo_ea
+
+* bias
+* Each bias line is a diode carrying 1 uA, as in the regulator's bias block.
+xbiasp vbp vbp vin vin sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+ibiasp vbp 0 1u
+xbiasn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+ibiasn vin vbn 1u
+
+* load
+* The next stage: the pass device and its gate diode, sized as in the regulator.
+xpass vout g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=150 m=150
+xgatediode g g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=3 m=3
+iload vout 0 {iload}
+xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
+
+* feedback
+* The divider closes the loop at DC through 1 GH; the 1 F capacitor drives INN alone at 0.1 Hz.
+rtop vout fb 100k
+rbottom fb 0 100k
+lfeedback fb inn 1g
+cdrive drive inn 1
+vdrive drive 0 dc 0 ac 1
+.nodeset v(vout)=1.2 v(inn)=0.6 v(fb)=0.6
+
+.control
+set num_threads=1
+
+* check the operating point
+op
+if abs(v(vout) - 1.2) > 0.05
+  echo amplifier_gain: operating point off the regulating branch, vout $&v(vout)
+  quit 1
+end
+echo "amplifier_gain: G at $&v(g) V"
+destroy all
+
+* analysis
+ac lin 1 0.1 0.1
+
+* figures
+let gain_db = db(v(g)/v(inn))
+echo "gain_db = $&gain_db"
+.endc
+.end

@@ -1,0 +1,572 @@
+# mosilo_ea layout
+#
+# Draws the error amplifier from the kit's device generators and wires it with explicit
+# rectangles and vias. Run it from build/layout with Magic's sky130A setup:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc mosilo_ea.tcl
+# It writes mosilo_ea.gds there, with the generated device cells beside it.
+#
+# Plan: a field of vertical metal3 trunks on the left joins the groups. Each group is a row of
+# devices with a channel of horizontal metal2 tracks above (gates, resistor tops) and below
+# (sources, drains, resistor bottoms); vertical metal1 stubs drop from each terminal onto its
+# net's track. The MIM capacitors stand in a column on the right, reached on metal4.
+
+# sizes
+# One row per schematic device: kit device, finger width w, length l, fingers per unit nf,
+# units. A unit is one generated cell; units of a device are merged in parallel by LVS.
+set sizes {
+    M1            pfet_01v8_lvt  12.5  2     1   4
+    M2            pfet_01v8_lvt  12.5  2     1   4
+    MPAIRDUMMY    pfet_01v8_lvt  12.5  2     1   4
+    MTAIL         pfet_01v8      4     4     4   2
+    MLOCALP       pfet_01v8      4     4     1   1
+    M5            pfet_01v8_lvt  4     2     1   2
+    M7            pfet_01v8_lvt  4     2     1   2
+    MFOLLOWSOURCE pfet_01v8      4     4     4   4
+    MLIMIT        pfet_01v8      4     4     1   4
+    MCOPYP        pfet_01v8      4     4     1   1
+    M3            nfet_01v8      8     4     1   2
+    M4            nfet_01v8      8     4     1   2
+    M6            nfet_01v8      12    4     1   1
+    M8            nfet_01v8      2     4     3   1
+    MLOCALN       nfet_01v8      2     4     1   2
+    MCOPYN        nfet_01v8      2     4     1   1
+    MLEAKSINK     nfet_01v8      4     0.5   36  2
+    MLEAKDIODE    nfet_01v8      4     0.5   1   1
+    M9            pfet_01v8_lvt  20    0.5   10  1
+    MSENSE        pfet_01v8_lvt  4     0.35  4   1
+    MREPLICA      pfet_01v8_lvt  5     0.35  60  1
+}
+# Resistors: segment length and count; the segments are joined in series by metal1.
+set resistors {
+    R3     {5     1}
+    R4     {5     1}
+    R6     {6.67  1}
+    RF     {50    11}
+    RLOAD  {50    3}
+}
+# MIM capacitors: side of the square, top plate net, bottom plate net.
+set capacitors {
+    CM1  60  Y      VOUT
+    CM2  46  X      VOUT
+    CF   30  GATE8  Z
+}
+# Trunks: vertical metal3 in the left field, one a net, in this order from the left.
+set trunks {
+    VSS VIN VOUT G X Y Z GATE8 VBNA VBPA VBP SENSESOURCE LEAK TAIL DIODE1 INN INP
+}
+set ports {VIN VSS INP INN G VOUT VBP VBN}
+
+# grid and rules used below
+set trunk_pitch  1.6
+set trunk_width  0.8
+set wide_trunk   2.0
+set track_pitch  0.9
+set track_width  0.4
+set stub_width   0.23
+set unit_gap     0.8
+set row_x0       34.0
+
+foreach {name dev w l nf units} $sizes {
+    set size($name) [list $dev $w $l $nf $units]
+    set placed($name) 0
+}
+proc dev {name} {lindex $::size($name) 0}
+proc w   {name} {lindex $::size($name) 1}
+proc l   {name} {lindex $::size($name) 2}
+proc nf  {name} {lindex $::size($name) 3}
+
+# drawing primitives
+proc um {v} {format %.3fum [expr {round($v * 200.0) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] \
+        [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+proc via {layer x y {half 0.15}} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+# a via1 from a vertical metal1 stub onto a horizontal metal2 track
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.15}] [expr {$y - 0.21}] [expr {$x + 0.15}] [expr {$y + 0.21}]
+    via via1 $x $y
+}
+# a via2 from a horizontal metal2 track onto a vertical metal3 trunk
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.25}] [expr {$x + 0.3}] [expr {$y + 0.25}]
+    via via2 $x $y 0.2
+}
+proc hwire {layer x1 x2 y width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+proc vwire {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# place one generated cell with its origin at x y (um)
+proc place {inst device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $inst {*}$args
+    set def [instance list celldef $inst]
+    select cell $inst
+    delete
+    load mosilo_ea
+    getcell $def child 0 0 parent [um $x] [um $y]
+    identify $inst
+    select clear
+}
+
+# channels and tracks
+# A channel is a band of horizontal metal2 tracks, one a net, numbered from its top.
+proc channel {name ytop nets} {
+    set k 0
+    foreach net $nets {
+        set ::track($name,$net) [expr {$ytop - 0.35 - $k * $::track_pitch}]
+        incr k
+    }
+    set ::channel_nets($name) $nets
+    return [expr {$ytop - 0.35 - ($k - 1) * $::track_pitch - 0.55}]
+}
+proc track_y {chan net} {
+    if {![info exists ::track($chan,$net)]} {error "no track for $net in channel $chan"}
+    return $::track($chan,$net)
+}
+# drop a metal1 stub from y0 onto the net's track, with a via
+proc stub {x y0 chan net} {
+    set yt [track_y $chan $net]
+    vwire metal1 $x $y0 $yt $::stub_width
+    via1 $x $yt
+    lappend ::track_x($chan,$net) $x
+}
+
+# MOS devices
+# Place a MOS unit with its diffusion edge on the gate side at y; dir 1 puts the gate contact
+# on top, -1 below. x is the left edge of the diffusion. Returns the right edge.
+proc mos {inst name x y dir} {
+    set device [dev $name]; set w [w $name]; set l [l $name]; set nf [nf $name]
+    set pitch [expr {$l + 0.29}]
+    set width [expr {$nf * $pitch + 0.29}]
+    set n [string match nfet* $device]
+    # The generator centres the cell on diffusion and gate contact together.
+    set offset [expr {$n ? 0.155 : 0.18}]
+    set gap [expr {$n ? 0.275 : 0.32}]
+    set ox [expr {$x + $width / 2.0}]
+    if {$dir > 0} {
+        set oy [expr {$y - $w / 2.0 + $offset}]
+        place $inst $device $ox $oy w $w l $l nf $nf guard 0 topc 1 botc 0
+    } else {
+        set oy [expr {$y + $w / 2.0 - $offset}]
+        place $inst $device $ox $oy w $w l $l nf $nf guard 0 topc 0 botc 1
+    }
+    set ::geo($inst) [list $ox $y $dir $w $pitch $nf [expr {$y + $dir * $gap}]]
+    incr ::placed($name)
+    return [expr {$x + $width}]
+}
+# x of source/drain strip i (0 at the left)
+proc strip_x {inst i} {
+    lassign $::geo($inst) ox y dir w pitch nf
+    return [expr {$ox + ($i - $nf / 2.0) * $pitch}]
+}
+# join strips i0, i0+2, ... to a net's track in the channel on the far side from the gate
+proc sd {inst i0 chan net} {
+    lassign $::geo($inst) ox y dir w pitch nf
+    set yfar [expr {$y - $dir * $w}]
+    for {set i $i0} {$i <= $nf} {incr i 2} {
+        stub [strip_x $inst $i] [expr {$yfar + $dir * 0.3}] $chan $net
+    }
+}
+# join every gate of a unit with a bar over the contacts and take it to the net's track
+proc gate {inst chan net {at 0.5}} {
+    lassign $::geo($inst) ox y dir w pitch nf yg
+    set x1 [expr {$ox - ($nf - 1) * $pitch / 2.0 - 0.1}]
+    set x2 [expr {$ox + ($nf - 1) * $pitch / 2.0 + 0.1}]
+    hwire metal1 $x1 $x2 $yg 0.23
+    stub [expr {$x1 + $at * ($x2 - $x1)}] $yg $chan $net
+}
+
+# resistors
+# Place the segments of a resistor side by side, top contacts at y, from x; join them in
+# series by metal1 and return the places of both free ends.
+set res_pitch 1.5
+proc resistor {name x ytop} {
+    set l [lindex [dict get $::resistors $name] 0]
+    set count [lindex [dict get $::resistors $name] 1]
+    set oy [expr {$ytop - $l / 2.0 - 2.1}]
+    set top [expr {$oy + $l / 2.0 + 1.0}]
+    set bottom [expr {$oy - $l / 2.0 - 1.0}]
+    for {set k 0} {$k < $count} {incr k} {
+        set xk [expr {$x + $k * $::res_pitch}]
+        place ${name}_$k res_high_po_0p35 $xk $oy l $l guard 0
+        if {$k > 0} {
+            set yj [expr {$k % 2 ? $bottom : $top}]
+            hwire metal1 [expr {$xk - $::res_pitch - 0.125}] [expr {$xk + 0.125}] $yj 0.5
+        }
+    }
+    set xlast [expr {$x + ($count - 1) * $::res_pitch}]
+    set ylast [expr {$count % 2 ? $bottom : $top}]
+    return [list $x $top $xlast $ylast [expr {$xlast + 0.125}]]
+}
+
+# taps
+# A tap strip of diffusion kind p or n over the rectangle; contacts run along its length.
+proc tap {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    rect $diff $x1 $y1 $x2 $y2
+    set cx1 [expr {$x1 + 0.12}]; set cy1 [expr {$y1 + 0.12}]
+    set cx2 [expr {$x2 - 0.12}]; set cy2 [expr {$y2 - 0.12}]
+    rect ${diff}cont $cx1 $cy1 $cx2 $cy2
+    if {$x2 - $x1 > $y2 - $y1} {
+        rect locali [expr {$cx1 - 0.08}] $cy1 [expr {$cx2 + 0.08}] $cy2
+    } else {
+        rect locali $cx1 [expr {$cy1 - 0.08}] $cx2 [expr {$cy2 + 0.08}]
+    }
+    rect viali $cx1 $cy1 $cx2 $cy2
+    rect metal1 [expr {$cx1 - 0.06}] [expr {$cy1 - 0.06}] [expr {$cx2 + 0.06}] [expr {$cy2 + 0.06}]
+}
+# a horizontal tap strip centred on y
+proc tap_row {kind x1 x2 y} {
+    tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+}
+# a tap ring on the outline x1 y1 x2 y2 (outer edges)
+proc tap_ring {kind x1 y1 x2 y2} {
+    tap $kind $x1 [expr {$y2 - 0.41}] $x2 $y2
+    tap $kind $x1 $y1 $x2 [expr {$y1 + 0.41}]
+    tap $kind $x1 $y1 [expr {$x1 + 0.41}] $y2
+    tap $kind [expr {$x2 - 0.41}] $y1 $x2 $y2
+}
+
+# trunks
+set k 0
+foreach net $trunks {
+    set trunk_x($net) [expr {1.5 + $k * $trunk_pitch}]
+    incr k
+}
+set trunk_x(VSS) 1.5
+set trunk_x(VIN) 4.0
+set k 0
+foreach net [lrange $trunks 2 end] {
+    set trunk_x($net) [expr {6.4 + $k * $trunk_pitch}]
+    incr k
+}
+proc trunk_width {net} {expr {$net in {VSS VIN} ? $::wide_trunk : $::trunk_width}}
+
+# draw every track, carrying it to its trunk where the net has one
+proc draw_tracks {} {
+    foreach key [array names ::track_x] {
+        lassign [split $key ,] chan net
+        set y $::track($chan,$net)
+        set xs $::track_x($key)
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        if {[info exists ::trunk_x($net)]} {
+            set x1 [expr {min($x1, $::trunk_x($net))}]
+            via2 $::trunk_x($net) $y
+            lappend ::trunk_y($net) $y
+        }
+        hwire metal2 [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $y $::track_width
+    }
+}
+proc draw_trunks {} {
+    foreach net $::trunks {
+        if {![info exists ::trunk_y($net)]} {error "trunk $net joins nothing"}
+        set y1 [tcl::mathfunc::min {*}$::trunk_y($net)]
+        set y2 [tcl::mathfunc::max {*}$::trunk_y($net)]
+        vwire metal3 $::trunk_x($net) [expr {$y1 - 0.5}] [expr {$y2 + 0.5}] [trunk_width $net]
+    }
+}
+# take a trunk to x2 on metal4 at y
+proc metal4_from_trunk {net y x2} {
+    via via3 $::trunk_x($net) $y 0.2
+    lappend ::trunk_y($net) $y
+    hwire metal4 [expr {$::trunk_x($net) - 0.4}] $x2 $y 1.0
+}
+
+# ports
+proc port_label {net x1 y1 x2 y2 layer} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net c $layer
+    port make
+}
+
+# start
+drc off
+snap internal
+load mosilo_ea
+puts "layout: mosilo_ea"
+
+set y 0.0
+set nwells {}
+
+# group: input pair
+# Row ABBA over row BAAB, four units of M1 (A) and M2 (B), a dummy at each end of each row,
+# in one n-well tied to TAIL by its ring.
+puts "layout: input pair"
+set unit_pitch [expr {[nf M1] * ([l M1] + 0.29) + 0.29 + $unit_gap}]
+set pair_x1 $row_x0
+# Shift the lower row by half a unit, so that no drain stub of one row meets one of the other.
+set pair_shift [expr {$unit_pitch / 2.0}]
+set pair_x2 [expr {$row_x0 + 1.4 + 6 * $unit_pitch + $pair_shift - $unit_gap + 1.4}]
+set ring_top $y
+set y [channel pair_top [expr {$y - 0.8}] {INN INP}]
+set top_gate [expr {$y - 0.6}]
+set y [channel pair_mid [expr {$top_gate - [w M1] - 0.5}] {TAIL DIODE1 Y}]
+set bottom_gate [expr {$y - 0.5 - [w M1]}]
+set y [channel pair_bottom [expr {$bottom_gate - 0.6}] {INP INN}]
+set ring_bottom [expr {$y - 0.3}]
+tap_ring n $pair_x1 $ring_bottom $pair_x2 $ring_top
+lappend nwells [list [expr {$pair_x1 - 0.3}] [expr {$ring_bottom - 0.3}] \
+    [expr {$pair_x2 + 0.3}] [expr {$ring_top + 0.3}]]
+set x [expr {$pair_x1 + 1.4}]
+set k 0
+foreach top {D A B B A D} bottom {D B A A B D} {
+    foreach which [list $top $bottom] row {top bottom} yg [list $top_gate $bottom_gate] \
+            dir {1 -1} gchan {pair_top pair_bottom} {
+        set inst PAIR_${row}_$k
+        mos $inst [dict get {A M1 B M2 D MPAIRDUMMY} $which] \
+            [expr {$dir > 0 ? $x : $x + $pair_shift}] $yg $dir
+        switch $which {
+            A {gate $inst $gchan INN; sd $inst 0 pair_mid TAIL; sd $inst 1 pair_mid DIODE1}
+            B {gate $inst $gchan INP; sd $inst 0 pair_mid TAIL; sd $inst 1 pair_mid Y}
+            D {
+                # Tie a dummy's gate, source and drain to TAIL, so that LVS drops it.
+                lassign $geo($inst) ox - - - - - yg2
+                hwire metal1 [expr {$ox - 0.9}] [expr {$ox + 0.9}] $yg2 0.23
+                vwire metal1 $ox $yg2 [expr {$dir > 0 ? $ring_top - 0.2 : $ring_bottom + 0.2}] $stub_width
+                sd $inst 0 pair_mid TAIL; sd $inst 1 pair_mid TAIL
+            }
+        }
+    }
+    set x [expr {$x + $unit_pitch}]
+    incr k
+}
+# Tie the ring to TAIL from its left side.
+stub [expr {$pair_x1 + 0.205}] [track_y pair_mid TAIL] pair_mid TAIL
+set y [expr {$ring_bottom - 2.5}]
+
+# group: tail source and first PMOS mirror
+# MTAIL with MLOCALP between its halves; M5 and M7 as ABBA. One n-well on VIN.
+puts "layout: tail and PMOS mirror"
+set tap_y $y
+set y [channel pmos1_top [expr {$y - 0.6}] {VIN VBPA Z}]
+set gy [expr {$y - 0.6}]
+set next_y [channel pmos1_bottom [expr {$gy - [w MTAIL] - 0.5}] {VIN TAIL VBPA Z X}]
+set x $row_x0
+foreach inst {MTAIL_0 MLOCALP_0 MTAIL_1} name {MTAIL MLOCALP MTAIL} {
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    gate $inst pmos1_top VBPA
+    sd $inst 0 pmos1_bottom VIN
+    sd $inst 1 pmos1_bottom [expr {$name eq "MTAIL" ? "TAIL" : "VBPA"}]
+}
+set x [expr {$x + 1.0}]
+foreach inst {M5_0 M7_0 M7_1 M5_1} name {M5 M7 M7 M5} {
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    gate $inst pmos1_top Z
+    sd $inst 0 pmos1_bottom VIN
+    sd $inst 1 pmos1_bottom [expr {$name eq "M5" ? "Z" : "X"}]
+}
+tap_row n [expr {$row_x0 - 1.0}] $x $tap_y
+stub [expr {$row_x0 - 0.6}] $tap_y pmos1_top VIN
+lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MTAIL] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
+set y [expr {$next_y - 1.5}]
+
+# group: VBP copies
+# MFOLLOWSOURCE in four blocks, with MLIMIT and MCOPYP between them. One n-well on VIN.
+puts "layout: VBP copies"
+set tap_y $y
+set y [channel pmos2_top [expr {$y - 0.6}] {VIN VBP}]
+set gy [expr {$y - 0.6}]
+set next_y [channel pmos2_bottom [expr {$gy - [w MFOLLOWSOURCE] - 0.5}] {VIN G SENSESOURCE VBNA}]
+set x $row_x0
+set drains {MFOLLOWSOURCE G MLIMIT SENSESOURCE MCOPYP VBNA}
+foreach name {MFOLLOWSOURCE MLIMIT MFOLLOWSOURCE MLIMIT MCOPYP MLIMIT MFOLLOWSOURCE MLIMIT MFOLLOWSOURCE} {
+    set inst ${name}_$placed($name)
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    gate $inst pmos2_top VBP
+    sd $inst 0 pmos2_bottom VIN
+    sd $inst 1 pmos2_bottom [dict get $drains $name]
+}
+tap_row n [expr {$row_x0 - 1.0}] $x $tap_y
+stub [expr {$row_x0 - 0.6}] $tap_y pmos2_top VIN
+lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MFOLLOWSOURCE] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
+set y [expr {$next_y - 1.5}]
+
+# group: NMOS mirror, stage 2 and local bias
+# M3 and M4 as ABBA beside their source resistors R3 and R4; M6 beside R6; M8; MLOCALN and
+# MCOPYN as ABA. The substrate tap above the row is VSS; the resistors' tops reach it directly.
+puts "layout: NMOS mirror, stage 2, local bias"
+set tap_y $y
+set y [channel nmos1_top [expr {$y - 0.6}] {DIODE1 Y GATE8 VBNA}]
+set gy [expr {$y - 0.6}]
+set next_y [channel nmos1_bottom [expr {$gy - [w M6] - 0.5}] \
+    {SOURCE3 SOURCE4 DIODE1 Y SOURCE6 Z X VSS VBNA VBPA}]
+set x $row_x0
+foreach inst {M3_0 M4_0 M4_1 M3_1} name {M3 M4 M4 M3} {
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    gate $inst nmos1_top DIODE1
+    sd $inst 0 nmos1_bottom [expr {$name eq "M3" ? "SOURCE3" : "SOURCE4"}]
+    sd $inst 1 nmos1_bottom [expr {$name eq "M3" ? "DIODE1" : "Y"}]
+}
+foreach name {R3 R4 R6} source {SOURCE3 SOURCE4 SOURCE6} {
+    if {$name eq "R6"} {
+        set x [expr {[mos M6_0 M6 $x $gy 1] + $unit_gap}]
+        gate M6_0 nmos1_top Y
+        sd M6_0 0 nmos1_bottom SOURCE6; sd M6_0 1 nmos1_bottom Z
+    }
+    lassign [resistor $name [expr {$x + 0.4}] [expr {$gy + 0.2}]] xt yt xb yb
+    vwire metal1 $xt $yt [expr {$tap_y - 0.1}] $stub_width
+    stub $xb $yb nmos1_bottom $source
+    set x [expr {$x + 0.4 + $res_pitch}]
+}
+set x [expr {[mos M8_0 M8 $x $gy 1] + $unit_gap}]
+gate M8_0 nmos1_top GATE8
+sd M8_0 0 nmos1_bottom VSS; sd M8_0 1 nmos1_bottom X
+foreach inst {MLOCALN_0 MCOPYN_0 MLOCALN_1} name {MLOCALN MCOPYN MLOCALN} {
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    gate $inst nmos1_top VBNA
+    sd $inst 0 nmos1_bottom VSS
+    sd $inst 1 nmos1_bottom [expr {$name eq "MLOCALN" ? "VBNA" : "VBPA"}]
+}
+tap_row p [expr {$row_x0 - 1.0}] $x $tap_y
+stub [expr {$row_x0 - 0.6}] $tap_y nmos1_bottom VSS
+set y [expr {$next_y - 1.0}]
+
+# group: leakage sink
+# MLEAKDIODE between the two halves of MLEAKSINK.
+puts "layout: leakage sink"
+set tap_y $y
+set y [channel nmos2_top [expr {$y - 0.6}] {LEAK}]
+set gy [expr {$y - 0.6}]
+set next_y [channel nmos2_bottom [expr {$gy - [w MLEAKSINK] - 0.5}] {VSS VOUT LEAK}]
+set x $row_x0
+foreach inst {MLEAKSINK_0 MLEAKDIODE_0 MLEAKSINK_1} name {MLEAKSINK MLEAKDIODE MLEAKSINK} {
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    gate $inst nmos2_top LEAK
+    sd $inst 0 nmos2_bottom VSS
+    sd $inst 1 nmos2_bottom [expr {$name eq "MLEAKDIODE" ? "LEAK" : "VOUT"}]
+}
+tap_row p [expr {$row_x0 - 1.0}] $x $tap_y
+stub [expr {$row_x0 - 0.6}] $tap_y nmos2_bottom VSS
+set y [expr {$next_y - 1.5}]
+
+# group: follower, sense and pass replica
+# Three n-wells, each with its tap above and at its sides: M9's on G, MSENSE's on SENSESOURCE,
+# MREPLICA's on VIN. The side taps keep M9's far end within the latch-up distance of a tap.
+puts "layout: follower, sense, replica"
+set tap_y $y
+set y [channel follow_top [expr {$y - 0.6}] {X G SENSESOURCE VIN}]
+set gy [expr {$y - 0.6}]
+set next_y [channel follow_bottom [expr {$gy - [w M9] - 0.5}] {VSS G VBNA SENSESOURCE LEAK VIN}]
+set x $row_x0
+foreach inst {M9_0 MSENSE_0 MREPLICA_0} name {M9 MSENSE MREPLICA} well_net {G SENSESOURCE VIN} {
+    set x1 $x
+    set x2 [expr {[mos $inst $name [expr {$x + 1.0}] $gy 1] + 1.0}]
+    tap_row n $x1 $x2 $tap_y
+    set tap_bottom [expr {$gy - [w $name]}]
+    tap n $x1 $tap_bottom [expr {$x1 + 0.41}] [expr {$tap_y + 0.205}]
+    tap n [expr {$x2 - 0.41}] $tap_bottom $x2 [expr {$tap_y + 0.205}]
+    stub [expr {$x1 + 0.4}] $tap_y follow_top $well_net
+    lappend nwells [list [expr {$x1 - 0.4}] [expr {$gy - [w $name] - 0.4}] [expr {$x2 + 0.4}] [expr {$tap_y + 0.5}]]
+    set x [expr {$x2 + 2.2}]
+}
+gate M9_0 follow_top X
+sd M9_0 0 follow_bottom G; sd M9_0 1 follow_bottom VSS
+gate MSENSE_0 follow_top G
+sd MSENSE_0 0 follow_bottom SENSESOURCE; sd MSENSE_0 1 follow_bottom VBNA
+gate MREPLICA_0 follow_top VIN
+sd MREPLICA_0 0 follow_bottom VIN; sd MREPLICA_0 1 follow_bottom LEAK
+set y [expr {$next_y - 1.0}]
+
+# group: RC network and load
+# RF and RLOAD as straight 50 um segments in series.
+puts "layout: RF and RLOAD"
+set tap_y $y
+set y [channel res_top [expr {$y - 0.6}] {GATE8 VOUT VSS}]
+set res_top_y [expr {$y - 0.4}]
+set res_length [lindex [dict get $resistors RF] 0]
+set next_y [channel res_bottom [expr {$res_top_y - $res_length - 4.6}] {VBNA VSS}]
+set x [expr {$row_x0 + 1.0}]
+lassign [resistor RF $x $res_top_y] xt yt xb yb xr
+stub $xt $yt res_top GATE8
+stub $xb $yb res_bottom VBNA
+set x [expr {$xr + 2.0}]
+lassign [resistor RLOAD $x $res_top_y] xt yt xb yb xr
+stub $xt $yt res_top VOUT
+stub $xb $yb res_bottom VSS
+tap_row p [expr {$row_x0 - 1.0}] [expr {$xr + 1.0}] $tap_y
+stub [expr {$row_x0 - 0.6}] $tap_y res_top VSS
+set y $next_y
+
+# check the table
+foreach name [array names placed] {
+    if {$placed($name) != [lindex $size($name) 4]} {
+        error "$name: $placed($name) units drawn, the table says [lindex $size($name) 4]"
+    }
+}
+
+# wells
+foreach well $nwells {
+    rect nwell {*}$well
+}
+
+# capacitors
+# The generator puts the top plate on metal4 and the bottom plate's metal3 at its side.
+puts "layout: capacitors"
+set cap_x [expr {$row_x0 + 112.0}]
+set cy -1.0
+foreach {name side top bottom} $capacitors {
+    set half [expr {$side / 2.0}]
+    set ox [expr {$cap_x + $half + 0.93}]
+    set oy [expr {$cy - $half - 0.2}]
+    place $name cap_mim_m3_1 $ox $oy w $side l $side wmax $side lmax $side
+    # top plate: metal4 into the plate from the left
+    metal4_from_trunk $top [expr {$oy + $half / 2.0}] [expr {$ox - $half + 2.0}]
+    # bottom plate: metal4 to a via just left of the plate, then metal3 onto it
+    set xv [expr {$cap_x - 2.0}]
+    set yb [expr {$oy - $half / 2.0}]
+    metal4_from_trunk $bottom $yb $xv
+    via via3 $xv $yb 0.2
+    hwire metal4 [expr {$xv - 0.4}] [expr {$xv + 0.4}] $yb 1.0
+    hwire metal3 [expr {$xv - 0.4}] [expr {$cap_x + 0.5}] $yb 1.0
+    set cy [expr {$oy - $half - 0.2 - 4.0}]
+}
+
+# wiring
+puts "layout: tracks and trunks"
+draw_tracks
+draw_trunks
+
+# ports
+set top_y 2.0
+foreach net $ports {
+    if {$net eq "VBN"} {
+        # VBN reaches no device today; its label sits on a piece of metal3 of its own.
+        set xv [expr {$trunk_x(INP) + $trunk_pitch}]
+        vwire metal3 $xv [expr {$top_y - 2.0}] [expr {$top_y + 1.0}] $trunk_width
+        port_label VBN [expr {$xv - 0.3}] [expr {$top_y - 1.5}] [expr {$xv + 0.3}] [expr {$top_y + 0.5}] metal3
+        continue
+    }
+    set xw [expr {[trunk_width $net] / 2.0 - 0.1}]
+    set y2 [expr {[tcl::mathfunc::max {*}$trunk_y($net)] + 0.5}]
+    port_label $net [expr {$trunk_x($net) - $xw}] [expr {$y2 - 1.0}] [expr {$trunk_x($net) + $xw}] [expr {$y2 - 0.2}] metal3
+}
+
+# check and write
+select top cell
+drc on
+drc check
+drc catchup
+set errors [drc list count total]
+puts "layout: Magic DRC errors: $errors"
+foreach {why boxes} [drc listall why] {
+    puts "layout:   $why: [llength $boxes] at [lrange $boxes 0 2]"
+}
+select top cell
+puts "layout: bounding box [box values] (internal units of 5 nm)"
+writeall force
+gds write mosilo_ea.gds
+puts "layout: wrote mosilo_ea.gds"
+if {$errors > 0} {
+    puts "layout: failed, Magic DRC found $errors errors"
+    exit 1
+}
+puts "layout: done"
+quit -noprompt
