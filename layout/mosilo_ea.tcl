@@ -36,13 +36,14 @@ set sizes {
     MSENSE        pfet_01v8_lvt  4     0.35  4   1
     MREPLICA      pfet_01v8_lvt  5     0.35  60  1
 }
-# Resistors: segment length and count; the segments are joined in series by metal1.
+# Resistors: segment length and count; the segments are joined in series by metal1. An even
+# count brings both ends of RF and RLOAD to the top, beside the input pair.
 set resistors {
     R3     {5     1}
     R4     {5     1}
     R6     {6.67  1}
-    RF     {50    11}
-    RLOAD  {50    3}
+    RF     {25    22}
+    RLOAD  {25    6}
 }
 # MIM capacitors: side of the square, top plate net, bottom plate net.
 set capacitors {
@@ -123,7 +124,6 @@ proc channel {name ytop nets} {
         set ::track($name,$net) [expr {$ytop - 0.35 - $k * $::track_pitch}]
         incr k
     }
-    set ::channel_nets($name) $nets
     return [expr {$ytop - 0.35 - ($k - 1) * $::track_pitch - 0.55}]
 }
 proc track_y {chan net} {
@@ -159,6 +159,7 @@ proc mos {inst name x y dir} {
     }
     set ::geo($inst) [list $ox $y $dir $w $pitch $nf [expr {$y + $dir * $gap}]]
     incr ::placed($name)
+    set ::right_edge [expr {max($::right_edge, $x + $width)}]
     return [expr {$x + $width}]
 }
 # x of source/drain strip i (0 at the left)
@@ -175,12 +176,12 @@ proc sd {inst i0 chan net} {
     }
 }
 # join every gate of a unit with a bar over the contacts and take it to the net's track
-proc gate {inst chan net {at 0.5}} {
+proc gate {inst chan net} {
     lassign $::geo($inst) ox y dir w pitch nf yg
     set x1 [expr {$ox - ($nf - 1) * $pitch / 2.0 - 0.1}]
     set x2 [expr {$ox + ($nf - 1) * $pitch / 2.0 + 0.1}]
     hwire metal1 $x1 $x2 $yg 0.23
-    stub [expr {$x1 + $at * ($x2 - $x1)}] $yg $chan $net
+    stub [expr {($x1 + $x2) / 2.0}] $yg $chan $net
 }
 
 # resistors
@@ -202,6 +203,7 @@ proc resistor {name x ytop} {
         }
     }
     set xlast [expr {$x + ($count - 1) * $::res_pitch}]
+    set ::right_edge [expr {max($::right_edge, $xlast + 1.0)}]
     set ylast [expr {$count % 2 ? $bottom : $top}]
     return [list $x $top $xlast $ylast [expr {$xlast + 0.125}]]
 }
@@ -235,11 +237,7 @@ proc tap_ring {kind x1 y1 x2 y2} {
 }
 
 # trunks
-set k 0
-foreach net $trunks {
-    set trunk_x($net) [expr {1.5 + $k * $trunk_pitch}]
-    incr k
-}
+# VSS and VIN are wide; the rest follow at the trunk pitch.
 set trunk_x(VSS) 1.5
 set trunk_x(VIN) 4.0
 set k 0
@@ -295,6 +293,7 @@ puts "layout: mosilo_ea"
 
 set y 0.0
 set nwells {}
+set right_edge 0.0
 
 # group: input pair
 # Row ABBA over row BAAB, four units of M1 (A) and M2 (B), a dummy at each end of each row,
@@ -340,6 +339,20 @@ foreach top {D A B B A D} bottom {D B A A B D} {
 }
 # Tie the ring to TAIL from its left side.
 stub [expr {$pair_x1 + 0.205}] [track_y pair_mid TAIL] pair_mid TAIL
+
+# group: RC network and load
+# RF and RLOAD as straight segments in series, in the pair's band to its right, with their
+# channel above the pair's ring.
+puts "layout: RF and RLOAD"
+channel res_top [expr {$ring_top + 4.0}] {GATE8 VBNA VOUT VSS}
+set x [expr {$pair_x2 + 3.0}]
+foreach name {RF RLOAD} start {GATE8 VOUT} end {VBNA VSS} {
+    lassign [resistor $name $x [expr {$ring_top - 0.2}]] xt yt xb yb xr
+    if {$yb != $yt} {error "$name needs an even count of segments"}
+    stub $xt $yt res_top $start
+    stub $xb $yb res_top $end
+    set x [expr {$xr + 2.0}]
+}
 set y [expr {$ring_bottom - 2.5}]
 
 # group: tail source and first PMOS mirror
@@ -475,26 +488,6 @@ gate MREPLICA_0 follow_top VIN
 sd MREPLICA_0 0 follow_bottom VIN; sd MREPLICA_0 1 follow_bottom LEAK
 set y [expr {$next_y - 1.0}]
 
-# group: RC network and load
-# RF and RLOAD as straight 50 um segments in series.
-puts "layout: RF and RLOAD"
-set tap_y $y
-set y [channel res_top [expr {$y - 0.6}] {GATE8 VOUT VSS}]
-set res_top_y [expr {$y - 0.4}]
-set res_length [lindex [dict get $resistors RF] 0]
-set next_y [channel res_bottom [expr {$res_top_y - $res_length - 4.6}] {VBNA VSS}]
-set x [expr {$row_x0 + 1.0}]
-lassign [resistor RF $x $res_top_y] xt yt xb yb xr
-stub $xt $yt res_top GATE8
-stub $xb $yb res_bottom VBNA
-set x [expr {$xr + 2.0}]
-lassign [resistor RLOAD $x $res_top_y] xt yt xb yb xr
-stub $xt $yt res_top VOUT
-stub $xb $yb res_bottom VSS
-tap_row p [expr {$row_x0 - 1.0}] [expr {$xr + 1.0}] $tap_y
-stub [expr {$row_x0 - 0.6}] $tap_y res_top VSS
-set y $next_y
-
 # check the table
 foreach name [array names placed] {
     if {$placed($name) != [lindex $size($name) 4]} {
@@ -510,12 +503,14 @@ foreach well $nwells {
 # capacitors
 # The generator puts the top plate on metal4 and the bottom plate's metal3 at its side.
 puts "layout: capacitors"
-set cap_x [expr {$row_x0 + 112.0}]
+set cap_x [expr {$right_edge + 6.0}]
 set cy -1.0
 foreach {name side top bottom} $capacitors {
     set half [expr {$side / 2.0}]
     set ox [expr {$cap_x + $half + 0.93}]
     set oy [expr {$cy - $half - 0.2}]
+    # Raise the generator's 30 um limit on a side, so that each capacitor is one device as in
+    # the schematic.
     place $name cap_mim_m3_1 $ox $oy w $side l $side wmax $side lmax $side
     # top plate: metal4 into the plate from the left
     metal4_from_trunk $top [expr {$oy + $half / 2.0}] [expr {$ox - $half + 2.0}]
@@ -560,7 +555,10 @@ foreach {why boxes} [drc listall why] {
     puts "layout:   $why: [llength $boxes] at [lrange $boxes 0 2]"
 }
 select top cell
-puts "layout: bounding box [box values] (internal units of 5 nm)"
+lassign [box values] x1 y1 x2 y2
+set width [expr {($x2 - $x1) * 0.005}]
+set height [expr {($y2 - $y1) * 0.005}]
+puts [format "layout: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
 writeall force
 gds write mosilo_ea.gds
 puts "layout: wrote mosilo_ea.gds"
