@@ -26,6 +26,7 @@ set sizes {
     MCOPYP        pfet_01v8      4     4     1   1
     M3            nfet_01v8      8     4     1   2
     M4            nfet_01v8      8     4     1   2
+    MMIRRORDUMMY  nfet_01v8      8     4     1   2
     M6            nfet_01v8      12    4     1   1
     M8            nfet_01v8      2     4     3   1
     MLOCALN       nfet_01v8      2     4     1   2
@@ -403,8 +404,9 @@ lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MFOLLOWSOURCE] - 0.4
 set y [expr {$next_y - 1.5}]
 
 # group: NMOS mirror, stage 2 and local bias
-# M3 and M4 as ABBA beside their source resistors R3 and R4; M6 beside R6; M8; MLOCALN and
-# MCOPYN as ABA. The substrate tap above the row is VSS; the resistors' tops reach it directly.
+# M3 and M4 as ABBA between dummies, beside their source resistors R3 and R4; M6 beside R6; M8;
+# MLOCALN and MCOPYN as ABA. The substrate tap above the row is VSS; the resistors' tops and the
+# dummies' gates reach it directly.
 puts "layout: NMOS mirror, stage 2, local bias"
 set tap_y $y
 set y [channel nmos1_top [expr {$y - 0.6}] {DIODE1 Y GATE8 VBNA}]
@@ -412,8 +414,16 @@ set gy [expr {$y - 0.6}]
 set next_y [channel nmos1_bottom [expr {$gy - [w M6] - 0.5}] \
     {SOURCE3 SOURCE4 DIODE1 Y SOURCE6 Z X VSS VBNA VBPA}]
 set x $row_x0
-foreach inst {M3_0 M4_0 M4_1 M3_1} name {M3 M4 M4 M3} {
+foreach inst {MMIRRORDUMMY_0 M3_0 M4_0 M4_1 M3_1 MMIRRORDUMMY_1} \
+        name {MMIRRORDUMMY M3 M4 M4 M3 MMIRRORDUMMY} {
     set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    if {$name eq "MMIRRORDUMMY"} {
+        lassign $geo($inst) ox - - - - - yg
+        hwire metal1 [expr {$ox - 1.9}] [expr {$ox + 1.9}] $yg 0.23
+        vwire metal1 $ox $yg [expr {$tap_y - 0.1}] $stub_width
+        sd $inst 0 nmos1_bottom VSS; sd $inst 1 nmos1_bottom VSS
+        continue
+    }
     gate $inst nmos1_top DIODE1
     sd $inst 0 nmos1_bottom [expr {$name eq "M3" ? "SOURCE3" : "SOURCE4"}]
     sd $inst 1 nmos1_bottom [expr {$name eq "M3" ? "DIODE1" : "Y"}]
