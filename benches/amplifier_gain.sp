@@ -4,7 +4,8 @@
 * sources
 .param iload=5m
 vin vin 0 {vdd}
-vplus inp 0 0.6
+vreference reference_source 0 0.6
+rreference reference_source inp 1k
 xdut vin 0 inp inn g vout vbp vbn mosilo_ea
 
 * bias
@@ -22,9 +23,10 @@ iload vout 0 {iload}
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 
 * feedback
-* The divider closes the loop at DC through 1 GH; the 1 F capacitor drives INN alone at 0.1 Hz.
-rtop vout fb 100k
-rbottom fb 0 100k
+* A divider like the regulator's closes the loop at DC through 1 GH; the 1 F capacitor drives INN
+* alone at 0.1 Hz.
+rtop vout fb 600k
+rbottom fb 0 600k
 lfeedback fb inn 1g
 cdrive drive inn 1
 vdrive drive 0 dc 0 ac 1
