@@ -49,7 +49,7 @@ signoff: netlists layout
 	  signoff run $$config || exit 1; \
 	done
 
-# draw the noise plot from the sign-off's noise run at tt
+# draw the noise plot from the sign-off's noise run at tt, and the layout plot
 plots: signoff
 	$(PYTHON) scripts/plot_noise.py
 	$(PYTHON_EXE) scripts/plot_layout.py
