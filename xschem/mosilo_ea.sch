@@ -9,7 +9,6 @@ T {Stage 1 is an lvt PMOS pair into a degenerated NMOS mirror. Stage 2 does not 
 and M8 sinks at X with its gate fed by RF from VBNA and by CF from the mirror's diode node Z, so it pushes when M7 pulls.
 Cm1 (VOUT to Y) and Cm2 (VOUT to X) close the nested Miller loops. The PMOS follower drives the pass gate G.
 The tail and M8 follow the load: MSENSE copies the pass current into the local lines VBNA and VBPA.} -700 -950 0 0 0.3 0.3 {}
-T {Parasitic capacitors on the internal nets are estimated wire loads; LVS leaves them out.} -700 -860 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -700 -780 0 0 {name=p1 lab=VIN sim_pinnumber=1}
 C {devices/iopin.sym} -700 -750 0 0 {name=p2 lab=VSS sim_pinnumber=2}
 C {devices/ipin.sym} -700 -720 0 0 {name=p3 lab=INP sim_pinnumber=3}
@@ -238,22 +237,6 @@ C {devices/lab_pin.sym} 1420 190 0 1 {name=l79 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1420 220 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 250 0 1 {name=l81 sig_type=std_logic lab=VSS}
 T {7 copies: about the pass leakage at VSG 0, so G must reach VIN; 31 uA at ff_hot, nothing at tt} 1460 210 0 0 0.25 0.25 {}
-T {estimated wire loads} 300 0 0 0 0.4 0.4 {}
-C {devices/parax_cap.sym} 300 80 0 0 {name=CWIRE1 gnd=VSS value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 300 70 0 1 {name=l63 sig_type=std_logic lab=TAIL}
-C {devices/parax_cap.sym} 400 80 0 0 {name=CWIRE2 gnd=VSS value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 400 70 0 1 {name=l64 sig_type=std_logic lab=DIODE1}
-C {devices/parax_cap.sym} 500 80 0 0 {name=CWIRE3 gnd=VSS value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 70 0 1 {name=l65 sig_type=std_logic lab=Y}
-C {devices/parax_cap.sym} 600 80 0 0 {name=CWIRE4 gnd=VSS value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 70 0 1 {name=l66 sig_type=std_logic lab=Z}
-C {devices/parax_cap.sym} 700 80 0 0 {name=CWIRE5 gnd=VSS value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 700 70 0 1 {name=l67 sig_type=std_logic lab=X}
-C {devices/parax_cap.sym} 800 80 0 0 {name=CWIRE6 gnd=VSS value=10f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 800 70 0 1 {name=l68 sig_type=std_logic lab=GATE8}
-C {devices/parax_cap.sym} 900 80 0 0 {name=CWIRE7 gnd=VSS value=50f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 900 70 0 1 {name=l69 sig_type=std_logic lab=G}
-T {G runs to the pass array, so it gets the longest wire} 940 70 0 0 0.25 0.25 {}
 T {load-following bias} 1700 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 80 0 0 {name=MSENSE
 W=4
