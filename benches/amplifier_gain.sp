@@ -6,20 +6,21 @@
 vin vin 0 {vdd}
 vreference reference_source 0 0.6
 rreference reference_source inp 1k
-xdut vin 0 inp inn g vout vbp vbn mosilo_ea
+* PASS_GATE is joined to G, as one level up.
+xdut vin 0 inp inn g g vout vbp mosilo_ea
 
 * bias
-* Each bias line is a diode carrying 1 uA, as in the regulator's bias block.
+* The bias line is a diode carrying 1 uA, as in the regulator's bias block.
 xbiasp vbp vbp vin vin sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 ibiasp vbp 0 1u
-xbiasn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-ibiasn vin vbn 1u
 
 * load
 * The next stage: the pass device and its gate diode, sized as in the regulator.
-xpass vout g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=150 m=150
-xgatediode g g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.35 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=3 m=3
-iload vout 0 {iload}
+xpass vout g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.6 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=100 m=100
+xgatediode g g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.6 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=2 m=2
+* A behavioural sink that falls to zero at 0 V keeps the operating point off the state where VOUT sits
+* below ground with the current limit folded back; at 1.2 V it is a plain sink of iload.
+bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 
 * feedback

@@ -22,29 +22,36 @@ set sizes {
     M5            pfet_01v8_lvt  4     2     1   2
     M7            pfet_01v8_lvt  4     2     1   2
     MFOLLOWSOURCE pfet_01v8      4     4     4   4
-    MLIMIT        pfet_01v8      4     4     1   4
-    MCOPYP        pfet_01v8      4     4     1   1
-    M3            nfet_01v8      8     4     1   2
-    M4            nfet_01v8      8     4     1   2
-    MMIRRORDUMMY  nfet_01v8      8     4     1   2
-    M6            nfet_01v8      12    4     1   1
+    MLIMIT        pfet_01v8      4     4     1   5
+    MCOPYP        pfet_01v8      1     4     1   1
+    MCLAMPSOURCE  pfet_01v8      4     4     4   4
+    MCLAMP        pfet_01v8      4     1     1   1
+    MLIMITSENSE   pfet_01v8_lvt  1     0.6   1   1
+    M3            nfet_01v8_lvt  8     4     1   2
+    M4            nfet_01v8_lvt  8     4     1   2
+    MMIRRORDUMMY  nfet_01v8_lvt  8     4     1   2
+    M6            nfet_01v8_lvt  12    4     1   1
     M8            nfet_01v8      2     4     3   1
     MLOCALN       nfet_01v8      2     4     1   2
     MCOPYN        nfet_01v8      2     4     1   1
-    MLEAKSINK     nfet_01v8      4     0.5   36  2
+    MLEAKSINK     nfet_01v8      4     0.5   7   1
     MLEAKDIODE    nfet_01v8      4     0.5   1   1
-    M9            pfet_01v8_lvt  20    0.5   10  1
-    MSENSE        pfet_01v8_lvt  4     0.35  4   1
-    MREPLICA      pfet_01v8_lvt  5     0.35  60  1
+    MLIMITDIODE   nfet_01v8      1     1     1   1
+    MLIMITMIRROR  nfet_01v8      1     1     1   1
+    M9            pfet_01v8_lvt  20    1     20  1
+    MSENSE        pfet_01v8_lvt  4     0.6   4   1
+    MREPLICA      pfet_01v8_lvt  5     0.6   60  1
 }
 # Resistors: segment length and count; the segments are joined in series by metal1. An even
-# count brings both ends of RF and RLOAD to the top, beside the input pair.
+# count brings both ends of RF, RLOAD, RLIMITREF and RFOLDBACK to the top, beside the input pair.
 set resistors {
-    R3     {5     1}
-    R4     {5     1}
-    R6     {6.67  1}
-    RF     {25    22}
-    RLOAD  {25    6}
+    R3         {5     1}
+    R4         {5     1}
+    R6         {6.67  1}
+    RF         {25    22}
+    RLOAD      {25    2}
+    RLIMITREF  {25    8}
+    RFOLDBACK  {25    10}
 }
 # MIM capacitors: side of the square, top plate net, bottom plate net.
 set capacitors {
@@ -54,9 +61,10 @@ set capacitors {
 }
 # Trunks: vertical metal3 in the left field, one a net, in this order from the left.
 set trunks {
-    VSS VIN VOUT G X Y Z GATE8 VBNA VBPA VBP SENSESOURCE LEAK TAIL DIODE1 INN INP
+    VSS VIN VOUT G PASS_GATE X Y Z GATE8 VBNA VBPA VBP SENSESOURCE LEAK LIMIT LIMSENSE TAIL
+    DIODE1 INN INP
 }
-set ports {VIN VSS INP INN G VOUT VBP VBN}
+set ports {VIN VSS INP INN G PASS_GATE VOUT VBP}
 
 # grid and rules used below
 set trunk_pitch  1.6
@@ -66,7 +74,7 @@ set track_pitch  0.9
 set track_width  0.4
 set stub_width   0.23
 set unit_gap     0.8
-set row_x0       34.0
+set row_x0       36.0
 
 foreach {name dev w l nf units} $sizes {
     set size($name) [list $dev $w $l $nf $units]
@@ -341,13 +349,13 @@ foreach top {D A B B A D} bottom {D B A A B D} {
 # Tie the ring to TAIL from its left side.
 stub [expr {$pair_x1 + 0.205}] [track_y pair_mid TAIL] pair_mid TAIL
 
-# group: RC network and load
-# RF and RLOAD as straight segments in series, in the pair's band to its right, with their
-# channel above the pair's ring.
-puts "layout: RF and RLOAD"
-channel res_top [expr {$ring_top + 4.0}] {GATE8 VBNA VOUT VSS}
+# group: RC network, load and limit reference
+# RF, RLOAD, RLIMITREF and RFOLDBACK as straight segments in series, in the pair's band to its
+# right, with their channel above the pair's ring.
+puts "layout: RF, RLOAD, RLIMITREF, RFOLDBACK"
+channel res_top [expr {$ring_top + 5.8}] {GATE8 VBNA VOUT VSS VIN LIMIT}
 set x [expr {$pair_x2 + 3.0}]
-foreach name {RF RLOAD} start {GATE8 VOUT} end {VBNA VSS} {
+foreach name {RF RLOAD RLIMITREF RFOLDBACK} start {GATE8 VOUT VIN LIMIT} end {VBNA VSS LIMIT VOUT} {
     lassign [resistor $name $x [expr {$ring_top - 0.2}]] xt yt xb yb xr
     if {$yb != $yt} {error "$name needs an even count of segments"}
     stub $xt $yt res_top $start
@@ -383,7 +391,8 @@ lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MTAIL] - 0.4}] [expr
 set y [expr {$next_y - 1.5}]
 
 # group: VBP copies
-# MFOLLOWSOURCE in four blocks, with MLIMIT and MCOPYP between them. One n-well on VIN.
+# MCOPYP, then MFOLLOWSOURCE in four blocks with MLIMIT's five units between and around the
+# middle ones. One n-well on VIN.
 puts "layout: VBP copies"
 set tap_y $y
 set y [channel pmos2_top [expr {$y - 0.6}] {VIN VBP}]
@@ -391,7 +400,7 @@ set gy [expr {$y - 0.6}]
 set next_y [channel pmos2_bottom [expr {$gy - [w MFOLLOWSOURCE] - 0.5}] {VIN G SENSESOURCE VBNA}]
 set x $row_x0
 set drains {MFOLLOWSOURCE G MLIMIT SENSESOURCE MCOPYP VBNA}
-foreach name {MFOLLOWSOURCE MLIMIT MFOLLOWSOURCE MLIMIT MCOPYP MLIMIT MFOLLOWSOURCE MLIMIT MFOLLOWSOURCE} {
+foreach name {MCOPYP MFOLLOWSOURCE MLIMIT MFOLLOWSOURCE MLIMIT MLIMIT MLIMIT MFOLLOWSOURCE MLIMIT MFOLLOWSOURCE} {
     set inst ${name}_$placed($name)
     set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
     gate $inst pmos2_top VBP
@@ -401,6 +410,32 @@ foreach name {MFOLLOWSOURCE MLIMIT MFOLLOWSOURCE MLIMIT MCOPYP MLIMIT MFOLLOWSOU
 tap_row n [expr {$row_x0 - 1.0}] $x $tap_y
 stub [expr {$row_x0 - 0.6}] $tap_y pmos2_top VIN
 lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MFOLLOWSOURCE] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
+set y [expr {$next_y - 1.5}]
+
+# group: clamp source, clamp and limit sense
+# MCLAMPSOURCE in four blocks, then MCLAMP and MLIMITSENSE. One n-well on VIN.
+puts "layout: clamp and limit sense"
+set tap_y $y
+set y [channel pmos3_top [expr {$y - 0.6}] {VIN VBP LIMIT PASS_GATE}]
+set gy [expr {$y - 0.6}]
+set next_y [channel pmos3_bottom [expr {$gy - [w MCLAMPSOURCE] - 0.5}] {VIN CLAMPSOURCE X LIMSENSE}]
+set x $row_x0
+set nets {
+    MCLAMPSOURCE {VBP VIN CLAMPSOURCE}
+    MCLAMP       {LIMIT CLAMPSOURCE X}
+    MLIMITSENSE  {PASS_GATE VIN LIMSENSE}
+}
+foreach name {MCLAMPSOURCE MCLAMPSOURCE MCLAMPSOURCE MCLAMPSOURCE MCLAMP MLIMITSENSE} {
+    set inst ${name}_$placed($name)
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    lassign [dict get $nets $name] g s d
+    gate $inst pmos3_top $g
+    sd $inst 0 pmos3_bottom $s
+    sd $inst 1 pmos3_bottom $d
+}
+tap_row n [expr {$row_x0 - 1.0}] $x $tap_y
+stub [expr {$row_x0 - 0.6}] $tap_y pmos3_top VIN
+lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MCLAMPSOURCE] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
 set y [expr {$next_y - 1.5}]
 
 # group: NMOS mirror, stage 2 and local bias
@@ -450,23 +485,34 @@ foreach inst {MLOCALN_0 MCOPYN_0 MLOCALN_1} name {MLOCALN MCOPYN MLOCALN} {
 }
 tap_row p [expr {$row_x0 - 1.0}] $x $tap_y
 stub [expr {$row_x0 - 0.6}] $tap_y nmos1_bottom VSS
+set nmos1_end $x
 set y [expr {$next_y - 1.0}]
 
-# group: leakage sink
-# MLEAKDIODE between the two halves of MLEAKSINK.
-puts "layout: leakage sink"
+# group: leakage sink and limit mirror
+# MLEAKDIODE beside MLEAKSINK; the limit mirror's pair MLIMITDIODE and MLIMITMIRROR side by side.
+puts "layout: leakage sink, limit mirror"
 set tap_y $y
-set y [channel nmos2_top [expr {$y - 0.6}] {LEAK}]
+set y [channel nmos2_top [expr {$y - 0.6}] {LEAK LIMSENSE}]
 set gy [expr {$y - 0.6}]
-set next_y [channel nmos2_bottom [expr {$gy - [w MLEAKSINK] - 0.5}] {VSS VOUT LEAK}]
+set next_y [channel nmos2_bottom [expr {$gy - [w MLEAKSINK] - 0.5}] {VSS VOUT LEAK LIMSENSE LIMIT}]
 set x $row_x0
-foreach inst {MLEAKSINK_0 MLEAKDIODE_0 MLEAKSINK_1} name {MLEAKSINK MLEAKDIODE MLEAKSINK} {
-    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
-    gate $inst nmos2_top LEAK
-    sd $inst 0 nmos2_bottom VSS
-    sd $inst 1 nmos2_bottom [expr {$name eq "MLEAKDIODE" ? "LEAK" : "VOUT"}]
+set nets {
+    MLEAKSINK    {LEAK VSS VOUT}
+    MLEAKDIODE   {LEAK VSS LEAK}
+    MLIMITDIODE  {LIMSENSE VSS LIMSENSE}
+    MLIMITMIRROR {LIMSENSE VSS LIMIT}
 }
-tap_row p [expr {$row_x0 - 1.0}] $x $tap_y
+foreach name {MLEAKSINK MLEAKDIODE MLIMITDIODE MLIMITMIRROR} {
+    set inst ${name}_0
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    lassign [dict get $nets $name] g s d
+    gate $inst nmos2_top $g
+    sd $inst 0 nmos2_bottom $s
+    sd $inst 1 nmos2_bottom $d
+}
+# Run the tap under the whole row above, so that M6's lower edge stays within the latch-up
+# distance of a tap.
+tap_row p [expr {$row_x0 - 1.0}] [expr {max($x, $nmos1_end)}] $tap_y
 stub [expr {$row_x0 - 0.6}] $tap_y nmos2_bottom VSS
 set y [expr {$next_y - 1.5}]
 
@@ -475,7 +521,7 @@ set y [expr {$next_y - 1.5}]
 # MREPLICA's on VIN. The side taps keep M9's far end within the latch-up distance of a tap.
 puts "layout: follower, sense, replica"
 set tap_y $y
-set y [channel follow_top [expr {$y - 0.6}] {X G SENSESOURCE VIN}]
+set y [channel follow_top [expr {$y - 0.6}] {X G PASS_GATE SENSESOURCE VIN}]
 set gy [expr {$y - 0.6}]
 set next_y [channel follow_bottom [expr {$gy - [w M9] - 0.5}] {VSS G VBNA SENSESOURCE LEAK VIN}]
 set x $row_x0
@@ -492,7 +538,7 @@ foreach inst {M9_0 MSENSE_0 MREPLICA_0} name {M9 MSENSE MREPLICA} well_net {G SE
 }
 gate M9_0 follow_top X
 sd M9_0 0 follow_bottom G; sd M9_0 1 follow_bottom VSS
-gate MSENSE_0 follow_top G
+gate MSENSE_0 follow_top PASS_GATE
 sd MSENSE_0 0 follow_bottom SENSESOURCE; sd MSENSE_0 1 follow_bottom VBNA
 gate MREPLICA_0 follow_top VIN
 sd MREPLICA_0 0 follow_bottom VIN; sd MREPLICA_0 1 follow_bottom LEAK
@@ -540,15 +586,7 @@ draw_tracks
 draw_trunks
 
 # ports
-set top_y 2.0
 foreach net $ports {
-    if {$net eq "VBN"} {
-        # VBN reaches no device today; its label sits on a piece of metal3 of its own.
-        set xv [expr {$trunk_x(INP) + $trunk_pitch}]
-        vwire metal3 $xv [expr {$top_y - 2.0}] [expr {$top_y + 1.0}] $trunk_width
-        port_label VBN [expr {$xv - 0.3}] [expr {$top_y - 1.5}] [expr {$xv + 0.3}] [expr {$top_y + 0.5}] metal3
-        continue
-    }
     set xw [expr {[trunk_width $net] / 2.0 - 0.1}]
     set y2 [expr {[tcl::mathfunc::max {*}$trunk_y($net)] + 0.5}]
     port_label $net [expr {$trunk_x($net) - $xw}] [expr {$y2 - 1.0}] [expr {$trunk_x($net) + $xw}] [expr {$y2 - 0.2}] metal3
