@@ -391,8 +391,8 @@ lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MTAIL] - 0.4}] [expr
 set y [expr {$next_y - 1.5}]
 
 # group: VBP copies
-# MCOPYP, then MFOLLOWSOURCE in four blocks with MLIMIT's five units between and around the
-# middle ones. One n-well on VIN.
+# MCOPYP, then MFOLLOWSOURCE in four blocks with MLIMIT's five units between them, three in the
+# middle. One n-well on VIN.
 puts "layout: VBP copies"
 set tap_y $y
 set y [channel pmos2_top [expr {$y - 0.6}] {VIN VBP}]
