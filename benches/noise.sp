@@ -37,6 +37,14 @@ set network_nv = "$&vn_1m_nv"
 destroy all
 echo noise: RF shorted
 alter rshort 1m
+
+* check the operating point again
+op
+if abs(v(vout) - 1.2) > 0.05
+  echo noise: operating point off the regulating branch with RF shorted, vout $&v(vout)
+  quit 1
+end
+destroy all
 noise v(vout) vreference lin 1 1meg 1meg
 let vn_shorted_nv = 1e9*noise1.onoise_spectrum
 
