@@ -86,7 +86,7 @@ Each note below is a failure met while mending the first circuit, with figures f
 
 **A sink of twice the leakage broke the 120 uA row.** Fifteen copies of the replica took 67 uA at ff_hot (128 uA in all). Seven copies carry about the pass leakage at VSG 0; the replica's larger VDS adds some margin through DIBL.
 
-**Nested Miller with no load needs less amplifier, not more pass current.** With 23 uA in the pass device the no-load step rang at 2 MHz with a damping of about 0.12. The condition gm_pass > 2 gm2 CL/Cm2 asked for about 1.4 mS. Halving, then quartering, the fixed part of the load-following bias (MCOPYP from 4/4 to 1/4 um) lowered gm1 and gm2 with no load, and a 50 um res_high_po minimum load (about 25 uA) then held the no-load gate break at 35 to 46 deg in the scratch runs. The minimum load is a resistor because an NMOS sink would carry its bias line's noise to VOUT.
+**Nested Miller with no load needs less amplifier, not more pass current.** With 23 uA in the pass device the no-load step rang at 2 MHz with a damping of about 0.12. The condition gm_pass > 2 gm2 CL/Cm2 asked for about 1.4 mS. Halving, then quartering, the fixed part of the load-following bias (MCOPYP from 4/4 to 1/4 um) lowered gm1 and gm2 with no load, and a 50 um res_high_po minimum load (about 25 uA) then held the no-load gate break at 35 to 46 deg in the scratch runs. With the amplifier extracted, the whole `signoff run` read 29.3 deg with no load at ff_hot against the 30 deg row (33.3 on the schematic). A longer MCOPYP (1/8 um, an eighth of a unit) raised it to 43.5 deg extracted, where more minimum load (40 um, 32.5 deg on the schematic) or a 20 uA follower (28.1 deg) did less. The minimum load is a resistor because an NMOS sink would carry its bias line's noise to VOUT.
 
 **Stage 1 ran out of headroom at fs, 1.98 V and 110 C.** The lvt pair needs only 0.23 V there, so the tail sat 0.83 V above ground and Y could not rise far enough to pull G up: with no load VOUT sat 6 mV high. An lvt mirror (and M6, its copy) lowers the diode node by about 0.11 V and gives 0.253 V of headroom at that crossing at 5 mA.
 
@@ -94,24 +94,26 @@ Each note below is a failure met while mending the first circuit, with figures f
 
 **A limit of a few times the load overshoots when a short releases.** 12 mA into 22 pF is 0.55 V per nanosecond, far faster than the loop can act, so the first limit (12 mA) released to 1.41 V at tt and 1.93 V at ff_hot. A flat limit near 7 mA stopped the overshoot, but its soft knee reached into 5 mA and load regulation read 0.3 to 9 mV/mA at the hot corners. RFOLDBACK from LIMIT to VOUT lowers the limit only as VOUT falls: 6.1 to 9.4 mA with VOUT shorted at the three corners, about 12 mA at 1.2 V.
 
+**The release overshoot is still missed at three crossings.** The limit with VOUT shorted spreads with VIN and with the clamp's threshold, because both reference resistors end on LIMIT, which sits a clamp threshold below VIN: 13.4 mA with low passives at ss and 9.9 mA at ff, 1.62 V, 110 C, which release to 1.54 and 1.55 V. Four attempts, each run at tt, ss_cold, ff_hot and the crossings in scratch runs: a flat limit from a VBP mirror (12.6 mA at tt, released to 1.41 V at tt and 1.94 V at ff_hot); a flat limit from a resistor near 7 mA (clean release, but load regulation of 0.36 mV/mA at tt and 1.06 at ff_hot); the foldback kept here (clean at the three corners, 1.32 to 1.55 V at three crossings); and a lvt cascode on VOUT that holds the sense device's drain near the pass device's, with a flat limit (1.28 to 1.48 V at the crossings for 340 um of reference, and 0.39 mV/mA at ff_hot). A limit whose reference does not move with VIN and the clamp's threshold is the next step; it is not built.
+
 **The foldback gives a second operating point with an ideal current sink.** With a DC 5 mA sink the operating point found VOUT near -0.7 V, where the foldback takes the limit to zero. A real load cannot pull VOUT below ground, so the small-signal benches now use a sink that falls to zero at 0 V (5 mA times tanh(V/50 mV)), which is a plain 5 mA sink at 1.2 V. Start-up into a constant-current load needs the limit at 0 V above the load: it is 6.0 mA at ff_hot and 4.4 mA at fs, 1.98 V, 110 C, so at that crossing a 5 mA constant-current load may not start; a resistive load does.
 
 ## Runs at the crossings
 
-`make crossings` runs the benches below on the schematic netlists at the crossings of the specification's ranges, outside CI, with the configuration `sweeps/crossings.toml` (fs and sf with nominal passives). Line regulation is not in that run, because its bench sweeps the supply itself. Figures in bold miss a row of the specification or of the project.
+`make crossings` runs the benches below on the schematic netlists of the circuit as committed at the crossings of the specification's ranges, outside CI, with the configuration `sweeps/crossings.toml` (fs and sf with nominal passives). Line regulation is not in that run, because its bench sweeps the supply itself. Figures in bold miss a row of the specification or of the project.
 
 | Crossing | iq (uA) | noise (nV/rtHz) | RC network (dB) | pm, 0.1 to 5 mA (deg) | pm with no load (deg) | PSRR (dB) | load (mV/mA) | short (mA) | after release (V) | after dip (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 110 C | 47.1 | 36.7 | 5.0 | 51.0 | 49.5 | 30.0 | 0.012 | 8.5 | **1.316** | 1.231 |
-| ff, 1.98 V, -10 C | 56.5 | 24.6 | 3.1 | 53.3 | 46.0 | 34.1 | 0.009 | 8.6 | 1.229 | **1.346** |
-| ff, 1.62 V, 110 C | 90.7 | 32.1 | 3.5 | 51.0 | 33.3 | 32.7 | 0.021 | 9.9 | **1.553** | 1.224 |
-| fs, 1.98 V, 110 C | **165.6** | 37.0 | 4.8 | 53.4 | 51.9 | 27.7 | **0.497** | 4.4 | 1.201 | 1.249 |
-| sf, 1.98 V, 110 C | 52.5 | 32.4 | 4.0 | 49.9 | 49.1 | 32.1 | 0.016 | 6.6 | 1.200 | 1.247 |
-| ss, 1.8 V, 27 C, passives low | 61.9 | 25.2 | 2.7 | 49.4 | 51.5 | 35.1 | 0.008 | 13.4 | **1.535** | 1.267 |
-| ff, 1.8 V, 27 C, passives high | 42.4 | 33.0 | 5.3 | 55.3 | 47.8 | 29.3 | 0.016 | 6.2 | 1.200 | 1.263 |
+| ss, 1.62 V, 110 C | 45.4 | 37.4 | 5.0 | 51.7 | 72.7 | 29.9 | 0.011 | 8.3 | 1.292 | 1.231 |
+| ff, 1.98 V, -10 C | 54.3 | 25.0 | 3.1 | 54.3 | 74.6 | 33.9 | 0.008 | 8.4 | 1.201 | **1.352** |
+| ff, 1.62 V, 110 C | 88.3 | 32.5 | 3.5 | 51.9 | 51.5 | 32.6 | 0.019 | 9.7 | **1.540** | 1.224 |
+| fs, 1.98 V, 110 C | **162.1** | 37.2 | 4.8 | 53.5 | 54.7 | 28.2 | **0.421** | 4.2 | 1.201 | 1.239 |
+| sf, 1.98 V, 110 C | 50.6 | 32.9 | 4.0 | 50.8 | 72.8 | 31.9 | 0.014 | 6.4 | 1.200 | 1.247 |
+| ss, 1.8 V, 27 C, passives low | 59.6 | 25.6 | 2.7 | 50.3 | 74.3 | 34.9 | 0.007 | 13.1 | **1.509** | 1.268 |
+| ff, 1.8 V, 27 C, passives high | 40.7 | 33.7 | 5.3 | 55.5 | 74.9 | 29.1 | 0.014 | 6.0 | 1.200 | 1.264 |
 
-Start-up settled in 11 to 23 us with peaks of 1.200 V or less, except 1.253 V at fs, 1.98 V, 110 C; the bias started in 7.6 to 9.0 us; the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.7 dB with low passives at ss is recorded here. At fs, 1.98 V, 110 C with no load the pass leakage (55 uA at VSG 0) needs the sink at 80 uA, and G stops a few tens of millivolts short of VIN, so VOUT sits 7 mV high; the 0.5 mV/mA of load regulation there has the same cause. Each miss stands in `signoff/pending` with its figure.
+Start-up settled in 14 to 23 us with peaks of 1.236 V or less, the highest at fs, 1.98 V, 110 C; the bias started in 7.7 to 9.0 us; the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.7 dB with low passives at ss is recorded here. At fs, 1.98 V, 110 C with no load the pass leakage (55 uA at VSG 0) needs the sink at 80 uA, and G stops a few tens of millivolts short of VIN, so VOUT sits 4.6 mV high; the 0.42 mV/mA of load regulation there has the same cause, and stays at 0.33 mV/mA with the current limit's clamp removed. At ff, 1.98 V, -10 C the amplifier stays saturated while VIN recovers from the 1.0 V dip until VIN reaches about 1.31 V, so VOUT follows VIN to 1.35 V. Each miss stands in `signoff/pending` with its figure.
 
 Cost of the compensating elements with no load, from DC operating points of the scratch netlists: the minimum load takes 21 to 27 uA at every corner and crossing; the leakage sink takes under 1 uA at tt, ss_cold and every cold or slow crossing, 26 to 31 uA at ff and 110 C, and 80 uA at fs, 1.98 V, 110 C.
 
-**Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (schematic, outside CI) gave 1.1890 to 1.2095 V over 400 values at 0.1 and 5 mA, with a sample sigma of 3.5 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
+**Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (extracted amplifier, other blocks schematic, outside CI) gave 1.1867 to 1.2095 V over 400 values at 0.1 and 5 mA, with a sample sigma of 3.7 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
