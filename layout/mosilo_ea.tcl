@@ -1,14 +1,4 @@
 # mosilo_ea layout
-#
-# Draws the error amplifier from the kit's device generators and wires it with explicit
-# rectangles and vias. Run it from build/layout with Magic's sky130A setup:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc mosilo_ea.tcl
-# It writes mosilo_ea.gds there, with the generated device cells beside it.
-#
-# Plan: a field of vertical metal3 trunks on the left joins the groups. Each group is a row of
-# devices with a channel of horizontal metal2 tracks above (gates, resistor tops) and below
-# (sources, drains, resistor bottoms); vertical metal1 stubs drop from each terminal onto its
-# net's track. The MIM capacitors stand in a column on the right, reached on metal4.
 
 # sizes
 # One row per schematic device: kit device, finger width w, length l, fingers per unit nf,
@@ -59,7 +49,9 @@ set capacitors {
     CM2  46  X      VOUT
     CF   30  GATE8  Z
 }
-# Trunks: vertical metal3 in the left field, one a net, in this order from the left.
+# Trunks: vertical metal3 in the left field, one a net, in this order from the left. Each group is a
+# row of devices with a channel of horizontal metal2 tracks above and below, and metal1 stubs drop
+# from each terminal onto its net's track. The MIM capacitors stand in a column on the right.
 set trunks {
     VSS VIN VOUT G PASS_GATE X Y Z GATE8 VBNA VBPA VBP SENSESOURCE LEAK LIMIT LIMSENSE TAIL
     DIODE1 INN INP
