@@ -172,7 +172,7 @@ C {devices/lab_pin.sym} 1120 -560 0 1 {name=l50 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l51 sig_type=std_logic lab=G}
 T {16 uA sets the follower pole at light load; the pass cell adds a fiftieth of the load current} 1160 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=M9
-W=400
+W=600
 L=1
 nf=10
 mult=1
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1080 -380 0 0 {name=l52 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1120 -410 0 1 {name=l53 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1120 -380 0 1 {name=l54 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l55 sig_type=std_logic lab=VSS}
-T {own n-well at its source; L 1 um so its leakage lets G reach VIN, W 400 um for 120 uA at ss_cold} 1160 -390 0 0 0.25 0.25 {}
+T {own n-well at its source; L 1 um keeps its leakage low at fs and 110 C, W 600 um fits the stack at sf and -10 C} 1160 -390 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CM1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l56 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l57 sig_type=std_logic lab=VOUT}
@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 1080 80 0 0 {name=l70 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 50 0 1 {name=l71 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 80 0 1 {name=l72 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 110 0 1 {name=l73 sig_type=std_logic lab=LEAK}
-T {3/20 of the pass array, held off, leaks as the pass device does} 1160 70 0 0 0.25 0.25 {}
+T {an eighth of the pass array, held off, leaks as the pass device does} 1160 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 220 0 0 {name=MLEAKDIODE
 W=4
 L=0.5
@@ -229,14 +229,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MLEAKSINK
 W=4
 L=0.5
 nf=1
-mult=7
+mult=11
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 220 0 0 {name=l78 sig_type=std_logic lab=LEAK}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l79 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1420 220 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 250 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {7 copies: about the pass leakage at VSG 0, so G must reach VIN; 31 uA at ff_hot, nothing at tt} 1460 210 0 0 0.25 0.25 {}
+T {11 copies: 1.4 times the pass leakage at VSG 0, so G need not quite reach VIN at fs and 110 C} 1460 210 0 0 0.25 0.25 {}
 T {load-following bias} 1700 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 80 0 0 {name=MSENSE
 W=4
@@ -249,7 +249,7 @@ C {devices/lab_pin.sym} 1680 80 0 0 {name=l82 sig_type=std_logic lab=PASS_GATE}
 C {devices/lab_pin.sym} 1720 50 0 1 {name=l83 sig_type=std_logic lab=SENSESOURCE}
 C {devices/lab_pin.sym} 1720 80 0 1 {name=l84 sig_type=std_logic lab=SENSESOURCE}
 C {devices/lab_pin.sym} 1720 110 0 1 {name=l85 sig_type=std_logic lab=VBNA}
-T {16 um, a 125th of the pass device; its gate is the pass gate, so the loop bench opens this loop too} 1760 70 0 0 0.25 0.25 {}
+T {16 um, a 150th of the pass device; its gate is the pass gate, so the loop bench opens this loop too} 1760 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 220 0 0 {name=MCOPYP
 W=1
 L=8
@@ -320,10 +320,11 @@ C {devices/lab_pin.sym} 2320 220 0 1 {name=l107 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2320 250 0 1 {name=l108 sig_type=std_logic lab=SENSESOURCE}
 T {caps the sense current near 5 uA, so a saturated pass device cannot run the bias away} 2360 210 0 0 0.25 0.25 {}
 T {current limit} 2600 -640 0 0 0.4 0.4 {}
-T {A 2000th of the pass device compares its current with the reference resistors at LIMIT. Above about 12 mA
-LIMIT falls and MCLAMP lifts X, so G rises. RFOLDBACK lowers the limit to about 7 mA with VOUT shorted,
-so the output comes back from a short without overshoot. MCLAMPSOURCE caps the clamp at the bias current,
-so a bias that is still starting cannot hold the pass device off.} 2600 -600 0 0 0.25 0.25 {}
+T {A 2400th of the pass device compares its current with MLIMITREF at LIMIT. Above 10 to 19 mA with VOUT shorted,
+LIMIT falls and MCLAMP lifts X, so G rises. MCLAMPSOURCE caps the clamp at the bias current, so a bias that is
+still starting cannot hold the pass device off. When a short releases, the limit current charges 22 pF in
+nanoseconds; CRELEASE then kicks MRELEASE on, which takes that current for some tens of nanoseconds until the
+loop has turned the pass device down. A start-up ramp lifts RELEASE_GATE by millivolts only.} 2600 -600 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -440 0 0 {name=MLIMITSENSE
 W=1
 L=0.6
@@ -335,7 +336,7 @@ C {devices/lab_pin.sym} 2680 -440 0 0 {name=l1004 sig_type=std_logic lab=PASS_GA
 C {devices/lab_pin.sym} 2720 -470 0 1 {name=l1005 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2720 -440 0 1 {name=l1006 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2720 -410 0 1 {name=l1007 sig_type=std_logic lab=LIMSENSE}
-T {a 2000th of the pass device} 2760 -450 0 0 0.25 0.25 {}
+T {a 2400th of the pass device} 2760 -450 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -300 0 0 {name=MLIMITDIODE
 W=1
 L=1
@@ -358,24 +359,6 @@ C {devices/lab_pin.sym} 2980 -300 0 0 {name=l1012 sig_type=std_logic lab=LIMSENS
 C {devices/lab_pin.sym} 3020 -330 0 1 {name=l1013 sig_type=std_logic lab=LIMIT}
 C {devices/lab_pin.sym} 3020 -300 0 1 {name=l1014 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3020 -270 0 1 {name=l1015 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3000 -460 0 0 {name=RLIMITREF
-L=200
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3000 -490 0 1 {name=l1016 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 3000 -430 0 1 {name=l1017 sig_type=std_logic lab=LIMIT}
-C {devices/lab_pin.sym} 2980 -460 0 0 {name=l1018 sig_type=std_logic lab=VSS}
-T {about 190 kohm: the limit near 12 mA} 3040 -470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 3300 -300 0 0 {name=RFOLDBACK
-L=250
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3300 -330 0 1 {name=l1020 sig_type=std_logic lab=LIMIT}
-C {devices/lab_pin.sym} 3300 -270 0 1 {name=l1021 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 3280 -300 0 0 {name=l1022 sig_type=std_logic lab=VSS}
-T {about 230 kohm: folds the limit back as VOUT falls} 3340 -310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 -560 0 0 {name=MCLAMPSOURCE
 W=4
 L=4
@@ -399,3 +382,40 @@ C {devices/lab_pin.sym} 3280 -440 0 0 {name=l1028 sig_type=std_logic lab=LIMIT}
 C {devices/lab_pin.sym} 3320 -470 0 1 {name=l1029 sig_type=std_logic lab=CLAMPSOURCE}
 C {devices/lab_pin.sym} 3320 -440 0 1 {name=l1030 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 3320 -410 0 1 {name=l1031 sig_type=std_logic lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 -460 0 0 {name=MLIMITREF
+W=4
+L=4
+nf=1
+mult=5
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2980 -460 0 0 {name=l1004 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 3020 -490 0 1 {name=l1005 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3020 -460 0 1 {name=l1006 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3020 -430 0 1 {name=l1007 sig_type=std_logic lab=LIMIT}
+T {5 units of VBP: 5 uA at tt sets the limit} 3060 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 -300 0 0 {name=MRELEASE
+W=60
+L=0.15
+nf=4
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3580 -300 0 0 {name=l1008 sig_type=std_logic lab=RELEASE_GATE}
+C {devices/lab_pin.sym} 3620 -330 0 1 {name=l1009 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 3620 -300 0 1 {name=l1010 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 -270 0 1 {name=l1011 sig_type=std_logic lab=VSS}
+T {60 um sinks the limit current after a short releases} 3660 -310 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3600 -460 0 0 {name=CRELEASE model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3600 -490 0 1 {name=l2001 sig_type=std_logic lab=RELEASE_GATE}
+C {devices/lab_pin.sym} 3600 -430 0 1 {name=l2002 sig_type=std_logic lab=VOUT}
+T {0.5 pF couples a fast rise of VOUT onto RELEASE_GATE; bottom plate on VOUT} 3640 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3900 -300 0 0 {name=RRELEASE
+L=400
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3900 -330 0 1 {name=l1012 sig_type=std_logic lab=RELEASE_GATE}
+C {devices/lab_pin.sym} 3900 -270 0 1 {name=l1013 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3880 -300 0 0 {name=l1014 sig_type=std_logic lab=VSS}
+T {about 370 kohm holds the gate at VSS, 190 ns with CRELEASE} 3940 -310 0 0 0.25 0.25 {}
