@@ -8,8 +8,8 @@ rreference reference_source vref 1k
 xdut vin 0 vref vout 0 0 0 0 mosilo
 
 * load
-* A behavioural sink that falls to zero at 0 V keeps the operating point off the state where VOUT sits
-* below ground with the current limit folded back; at 1.2 V it is a plain 5 mA sink.
+* A behavioural sink that falls to zero at 0 V keeps the operating point from settling with VOUT below
+* ground, as no real load can pull it; at 1.2 V it is a plain 5 mA sink.
 bload vout 0 i = 5m*tanh(v(vout)/0.05)
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 .nodeset v(vout)=1.2

@@ -75,13 +75,13 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - V1
      - With no load at ss_cold the pass device carried a few microamps, the gate break read 0.5 deg and a 10 mV reference step rang from 14 to 3.5 mV over 10 us.
      - major
-     - Nested Miller needs the pass device's gm above about 2 gm2 CL/Cm2. The fixed part of the load-following bias is a quarter unit (MCOPYP 1/4 um), so gm1 and gm2 with no load are a quarter of before, and a res_high_po minimum load of about 25 uA sets the pass current at every corner.
-     - loop with no load at every corner, row ``phase_margin_noload`` (30 deg or more): 50.6 deg at tt, 54.8 at ss_cold, 33.3 at ff_hot; iq at every corner settles within 1 mV.
+     - Nested Miller needs the pass device's gm above about 2 gm2 CL/Cm2. The fixed part of the load-following bias is an eighth of a unit (MCOPYP 1/8 um), so gm1 and gm2 with no load are an eighth of before, and a res_high_po minimum load of about 25 uA sets the pass current at every corner.
+     - loop with no load at every corner, row ``phase_margin_noload`` (30 deg or more), on the extracted amplifier; iq at every corner settles within 1 mV. The README gives the figures.
    * - V2
      - The 3 mm / 0.35 um lvt pass device leaked 0.6 mA at ff and 110 C and a sink of seven times that took 5.6 mA at ff_hot and 10 to 15 mA at fs, 1.98 V, 110 C.
      - major
-     - The pass device is 2 mm at L 0.6 um (20 uA of leakage at VSG 0 and ff_hot, 0.81 V of gate drive at ss_cold). The follower is 400/1 um, so its own leakage no longer holds G below VIN. The sink is 7 copies of a 3/20 replica, about the pass leakage with its gate at VIN.
-     - iq at every corner, row ``quiescent_corners`` (120 uA or less): 49.9 uA at tt, 43.3 at ss_cold, 97.5 at ff_hot; the crossing fs, 1.98 V, 110 C reads 149.7 uA and stands in ``signoff/pending``.
+     - The pass device is 2.4 mm at L 0.6 um (24 uA of leakage at VSG 0 and ff_hot). The follower is 600/1 um, so its own leakage holds G only a few tens of millivolts below VIN. The sink is 11 copies of an eighth-size replica, 1.4 times the pass leakage with its gate at VIN.
+     - iq at every corner, row ``quiescent_corners`` (120 uA or less); the README gives the figures. The crossing fs, 1.98 V, 110 C stands in ``signoff/pending``.
    * - V3
      - At ss, 1.62 V and 110 C the noise bench read 40.4 nV/rtHz against 40.
      - major
@@ -95,15 +95,50 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - V5
      - A short of VOUT through 0.2 ohm drew 125 mA at tt and 230 mA at ff_hot, and VOUT rose to 1.91 V at release.
      - major
-     - A current limit: a 2000th of the pass device against a res_high_po reference at LIMIT clamps X through MCLAMP. RFOLDBACK from LIMIT to VOUT lowers the limit to 6 to 9 mA with VOUT shorted, so the 22 pF output is not charged at 12 mA when the short releases.
-     - overload at every corner, rows ``overload_current`` and ``overload_recovery``: 6.1 to 9.4 mA, peaks of 1.20 to 1.26 V.
+     - A current limit: a 2400th of the pass device against a VBP current source at LIMIT clamps X through MCLAMP, at 10 to 19 mA with VOUT shorted. When the short releases, the limit current charges 22 pF in nanoseconds, faster than any loop; a release clamp (MRELEASE, kicked on through CRELEASE by the fast rise) takes that current until the loop has turned the pass device down.
+     - overload at every corner and crossing, rows ``overload_current`` and ``overload_recovery``; the README gives the figures.
    * - V6
      - At fs, 1.98 V and 110 C the tail sat 0.165 V above the mirror's diode node and line regulation read 5.0 mV/V.
      - major
      - The stage 1 mirror and M6 are nfet_01v8_lvt, which lowers the diode node by about 0.11 V.
-     - DC operating points of the schematic run by hand: the tail is 0.253 V above the diode node at fs, 1.98 V, 110 C and 5 mA, and 0.265 V or more elsewhere; load and line at the crossings in the design notes.
+     - DC operating points of the schematic, run outside the sign-off: the tail is 0.253 V above the diode node at fs, 1.98 V, 110 C and 5 mA, and 0.265 V or more elsewhere; load at the crossings in the design notes.
    * - V7
      - With VIN dipping to 0.8 V for 28 us and ramping back in 10 us, VOUT peaked at 1.395 V at tt and 1.319 V at ss_cold.
      - major
-     - The current limit caps the pass current while the loop recovers, and the bias start-up no longer keeps a capacitor's memory of the old supply, so the bias restarts at once after a dip.
-     - dropout at every corner with falls of 1 and 2 us, row ``dropout_peak``: 1.20 to 1.26 V.
+     - The bias start-up no longer keeps a capacitor's memory of the old supply, so the bias restarts at once after a dip, and the current limit caps the pass current while the loop recovers.
+     - dropout at every corner with falls of 1 and 2 us, row ``dropout_peak``; the README gives the figures. W5 keeps the rest open.
+   * - W1
+     - At sf, 1.62 V, -10 C and 5 mA X sat at 21 mV, so M8 left saturation: load regulation 0.49 mV/mA, line 6.45 mV/V, margin 31.8 deg, PSRR 16.3 dB and noise 49.7 nV/rtHz.
+     - blocker
+     - The pass device is 2.4 mm (0.84 V of gate drive there), the follower 600/1 um, and MDIODE a 120th of the pass array, so the follower carries half the current at 5 mA.
+     - the benches at sf, 1.62 V, -10 C in the crossings run of the design notes.
+   * - W2
+     - At fs, 1.98 V, 110 C G stopped 37 mV below VIN, the pass device leaked 125 uA there against a sink sized at VSG 0, the no-load output sat at 1.205 to 1.211 V and start-up at 0.1 mA peaked at 1.326 V with high resistors.
+     - major
+     - The sink is 11 replica copies, 1.4 times the pass leakage at VSG 0, for about 106 uA at ff_hot. The start-up peak with high resistors and the no-load current stay open.
+     - iq at every corner; the crossings run. Open in ``signoff/pending``: 196 uA and 185 uA with no load, and a start-up peak of 1.38 V with high resistors at fs, 1.98 V, 110 C.
+   * - W3
+     - The current limit's clamp conducted at 5 mA at the hot crossings with high resistors, closing a local loop around X and G and adding the limit mirror's noise: 44.5 nV/rtHz.
+     - major
+     - The limit's reference is a VBP current source (MLIMITREF), so LIMIT stays at VIN until the sense current reaches it, in place of a resistor whose drop grew with the load.
+     - noise and load at ff and fs, 1.98 V, 110 C with high resistors in the crossings run.
+   * - W4
+     - The foldback took the limit under 5 mA at hot crossings with high resistors, so a constant-current load latched VOUT near 40 mV after a short.
+     - major
+     - The foldback is gone. The release overshoot it was there for is taken at VOUT by a release clamp (MRELEASE, kicked through CRELEASE by a fast rise of VOUT).
+     - overload at every corner and crossing; a short released into a 5 mA constant-current sink, run outside the sign-off, recovers at tt, ss_cold, ff_hot and at ff and fs, 1.98 V, 110 C with high resistors.
+   * - W5
+     - The loop saturates in dropout: at ff, 1.98 V, -10 C VOUT reached 1.346 V after a dip to 1.0 V, and a 1 us recovery ramp gives 1.5 to 1.6 V.
+     - major
+     - Not fixed. The amplifier wakes only once VIN has reached about 1.3 V, because the bias's standard PMOS need 1.2 V there; an lvt bias line woke it earlier but broke the current limit. The row's 10 us ramp passes at every corner.
+     - dropout at every corner. Open in ``signoff/pending``: 1.301 V at ff, 1.98 V, -10 C. The 1 us ramp is not a row.
+   * - W6
+     - The release of a short peaked at 1.32 to 1.37 V at the hot skew crossings.
+     - minor
+     - The release clamp, as in W4.
+     - overload at every corner and crossing: 1.205 V or less.
+   * - W7
+     - A short from a 5 mA load peaks at 63 to 78 mA and stays above 25 mA for 1.6 to 3.2 us, because the limit acts through the slow X node.
+     - minor
+     - Not fixed. With the sharp limit the peak is 51 to 126 mA for up to 3.5 us; the settled current is 10 to 19 mA. No row judges the peak.
+     - a short from a 5 mA constant-current sink, run outside the sign-off.

@@ -2,7 +2,7 @@
 
 mosilo is a capacitor-less, low-noise LDO regulator on SKY130 that supplies the LC oscillator of a clock PLL. It makes 1.2 V from a 1.62 to 1.98 V input for loads of 0.1 to 5 mA beside 22 pF of on-chip MIM capacitance. A PMOS pass device is driven by a three-stage error amplifier with nested Miller compensation. The current source of the amplifier's second stage (M8) takes its bias through a resistor (RF) and the first stage's signal through a capacitor (CF), so the bias line's noise is low-pass filtered and the second stage pushes and pulls above the RC corner.
 
-The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at a small fraction of its currents at 5 mA, and the pass device's gm stays ahead of the first two stages, as nested Miller compensation needs. A res_high_po minimum load of about 25 uA fixes the pass current with no load, and a sink that tracks the pass device's leakage takes over at hot, fast corners. A current limit compares a 2000th of the pass current with a reference and lifts the second stage's output when it is exceeded. The limit folds back from about 12 mA to 6 to 9 mA as VOUT falls, so the output comes back from a short without overshoot.
+The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at a small fraction of its currents at 5 mA, and the pass device's gm stays ahead of the first two stages, as nested Miller compensation needs. A res_high_po minimum load of about 25 uA fixes the pass current with no load, and a sink that tracks the pass device's leakage takes over at hot, fast corners. A current limit compares a 2400th of the pass current with a current from the bias and lifts the second stage's output above 10 to 19 mA. When a short releases, that current charges the 22 pF load in nanoseconds, faster than any loop, so a release clamp at VOUT, kicked on through a small capacitor by the fast rise, takes it until the loop has turned the pass device down.
 
 ```
  VREF (0.6 V, 1 kohm)                                          VIN
@@ -114,7 +114,7 @@ Each bench in `benches/` is a plain ngspice deck that feeds VIN from `{vdd}` and
 | dropout | peak_v | VIN falls in 1 or 2 us to 1.0 or 0.8 V, stays 28 us and ramps back in 10 us, with VREF held at 0.6 V |
 | amplifier_gain | gain_db | `mosilo_ea` alone with the pass device as its load, at 0.1 and 5 mA |
 
-Transient benches load VOUT with a resistor, which carries no current at 0 V. Small-signal benches use a sink of 5 mA times tanh(VOUT/50 mV), a plain DC sink at 1.2 V that cannot pull VOUT below ground, where the folded-back current limit would hold a second operating point.
+Transient benches load VOUT with a resistor, which carries no current at 0 V. Small-signal benches use a sink of 5 mA times tanh(VOUT/50 mV), a plain DC sink at 1.2 V that cannot pull VOUT below ground, as no real load can, so the operating point cannot settle there.
 
 The loop bench reads three margins at each load. Each break's margin is read from the loop gain's phase unwrapped from 10 Hz, so a loop past the critical point reads negative. The step margin is the damping of the ring that follows the VREF step, read from the slope of FB and turned into the margin of a second-order loop. The gate break leaves the loop VOUT, Cm1, Y, X, Cm2 closed, so its phase can rise from DC and read above 180 deg; the step judges that loop. `pm_deg` and `pm_noload_deg` are the lowest of the three.
 

@@ -94,9 +94,29 @@ Each note below is a failure met while mending the first circuit, with figures f
 
 **A limit of a few times the load overshoots when a short releases.** 12 mA into 22 pF is 0.55 V per nanosecond, far faster than the loop can act, so the first limit (12 mA) released to 1.41 V at tt and 1.93 V at ff_hot. A flat limit near 7 mA stopped the overshoot, but its soft knee reached into 5 mA and load regulation read 0.3 to 9 mV/mA at the hot corners. RFOLDBACK from LIMIT to VOUT lowers the limit only as VOUT falls: 6.1 to 9.4 mA with VOUT shorted at the three corners, about 12 mA at 1.2 V.
 
-**The release overshoot is still missed at three crossings.** The limit with VOUT shorted spreads with VIN and with the clamp's threshold, because both reference resistors end on LIMIT, which sits a clamp threshold below VIN: 13.4 mA with low passives at ss and 9.9 mA at ff, 1.62 V, 110 C, which release to 1.54 and 1.55 V. Four attempts, each run at tt, ss_cold, ff_hot and the crossings in scratch runs: a flat limit from a VBP mirror (12.6 mA at tt, released to 1.41 V at tt and 1.94 V at ff_hot); a flat limit from a resistor near 7 mA (clean release, but load regulation of 0.36 mV/mA at tt and 1.06 at ff_hot); the foldback kept here (clean at the three corners, 1.32 to 1.55 V at three crossings); and a lvt cascode on VOUT that holds the sense device's drain near the pass device's, with a flat limit (1.28 to 1.48 V at the crossings for 340 um of reference, and 0.39 mV/mA at ff_hot). A limit whose reference does not move with VIN and the clamp's threshold is the next step; it is not built.
+**The release overshoot was still missed at three crossings (fixed later by the release clamp).** The limit with VOUT shorted spreads with VIN and with the clamp's threshold, because both reference resistors end on LIMIT, which sits a clamp threshold below VIN: 13.4 mA with low passives at ss and 9.9 mA at ff, 1.62 V, 110 C, which release to 1.54 and 1.55 V. Four attempts, each run at tt, ss_cold, ff_hot and the crossings in scratch runs: a flat limit from a VBP mirror (12.6 mA at tt, released to 1.41 V at tt and 1.94 V at ff_hot); a flat limit from a resistor near 7 mA (clean release, but load regulation of 0.36 mV/mA at tt and 1.06 at ff_hot); the foldback kept here (clean at the three corners, 1.32 to 1.55 V at three crossings); and a lvt cascode on VOUT that holds the sense device's drain near the pass device's, with a flat limit (1.28 to 1.48 V at the crossings for 340 um of reference, and 0.39 mV/mA at ff_hot). The review of the mended circuit then showed that the foldback itself is a fault (W4 below).
 
-**The foldback gives a second operating point with an ideal current sink.** With a DC 5 mA sink the operating point found VOUT near -0.7 V, where the foldback takes the limit to zero. A real load cannot pull VOUT below ground, so the small-signal benches now use a sink that falls to zero at 0 V (5 mA times tanh(V/50 mV)), which is a plain 5 mA sink at 1.2 V. Start-up into a constant-current load needs the limit at 0 V above the load: it is 6.0 mA at ff_hot and 4.4 mA at fs, 1.98 V, 110 C, so at that crossing a 5 mA constant-current load may not start; a resistive load does.
+**The foldback gave a second operating point with an ideal current sink (foldback later removed).** With a DC 5 mA sink the operating point found VOUT near -0.7 V, where the foldback takes the limit to zero. A real load cannot pull VOUT below ground, so the small-signal benches now use a sink that falls to zero at 0 V (5 mA times tanh(V/50 mV)), which is a plain 5 mA sink at 1.2 V. Start-up into a constant-current load needs the limit at 0 V above the load: it is 6.0 mA at ff_hot and 4.4 mA at fs, 1.98 V, 110 C, so at that crossing a 5 mA constant-current load may not start; a resistive load does.
+
+
+## After the review of the mended circuit
+
+A reviewer who had no part in the design ran the mended circuit at skews and passive corners of its own and found seven faults, W1 to W7 in the design review. These notes give what was tried for each, with figures from scratch runs of the schematic netlists at the named corners.
+
+**The stack did not fit at sf, 1.62 V and -10 C (W1).** The slow lvt PMOS needed 0.854 V on the pass gate and 0.745 V on the follower, and X sat at 21 mV. A 2.4 mm pass device, a 600/1 um follower and half the MDIODE share (a 120th of the pass array) lift X to about 0.1 V there and bring line regulation to 0.91 mV/V. Doubling the widths of the whole VBNA line (M8, MLOCALN, MCOPYN) lowered M8's saturation voltage further, but cost the no-load margin at ff_hot 14 deg, so it was not kept.
+
+**A resistor as the limit's reference let the clamp conduct at 5 mA (W3).** The sense current at 5 mA (3.6 uA at tt, more through DIBL at the hot, fast corners) dropped up to 0.8 V across the reference resistor, so MCLAMP conducted at full load, closed a loop around X and G, and added its mirror's noise. A VBP current source (MLIMITREF, 5 units) holds LIMIT at VIN until the sense current reaches it, so the clamp is off at 5 mA at every corner.
+
+**The foldback latched a constant-current load (W4).** With high resistors at 110 C the folded limit fell under 5 mA, and a 5 mA constant-current load held VOUT near 40 mV after a short. The foldback is gone, so the limit with VOUT shorted is 10 to 19 mA. Two ways to stop the overshoot at that current were tried:
+
+1. A soft-start of the reference seen by the pair (330 um of res_high_po and 10 pF, with an lvt NMOS diode that pulls it toward FB when FB collapses) changed nothing. The peak comes within nanoseconds of release, before the loop acts, so it is set by the charge the limit current puts on 22 pF, not by the loop's target: 1.50 V at tt.
+2. A release clamp at VOUT: MRELEASE (60/0.15 um) with its gate coupled to VOUT through CRELEASE (0.5 pF) and held at VSS by RRELEASE (400 um of res_high_po). The nanosecond rise kicks the gate on for some tens of nanoseconds, and MRELEASE takes the limit current until the loop has turned the pass device down. A 40/0.15 um device with 0.4 pF left 1.302 V at fs, 1.98 V, 110 C; the kept size leaves 1.205 V or less at every corner and crossing. A 10 us start-up ramp lifts the gate by millivolts only, and at DC the device is off with its gate at VSS.
+
+**The gate cannot reach VIN at fs, 1.98 V and 110 C (W2).** The follower leaks 6 to 8 uA at 40 mV of source-gate voltage there, and X stops 80 mV below VIN with M7 in triode, so G stops 32 to 37 mV below VIN, where the pass device leaks about twice its VSG-0 figure. With 7 sink copies the no-load output sat at 1.239 V. Eleven copies (1.4 times the leakage at VSG 0) hold it at 1.204 V and cost 106 uA at ff_hot against the 120 uA row; 16 copies held the start-up peak with high resistors to 1.39 V but drew 132 uA at ff_hot. The start-up peak with high resistors (1.38 V) and the no-load current (196 uA) at that crossing stay open.
+
+**The loop saturates through a dip (W5).** Below about 1.3 V of input the bias cannot run, because its standard PMOS mirrors need 1.2 V at cold, slow corners. VOUT then follows VIN until the loop wakes, 1.28 V at ss_cold and 1.30 V at ff, 1.98 V, -10 C. An lvt PMOS line for VBP (the bias mirror and every VBP copy) woke the loop 0.3 V earlier (1.20 V at ss_cold, 1.27 V at ff, -10 C), but the limit and its clamp source on that line then let 71 to 170 mA through a short, so the standard line stays.
+
+Cost of the compensating elements with no load, from DC operating points of the scratch netlists of the final circuit: the minimum load takes 20 to 29 uA at every corner and crossing; the leakage sink takes under 1.2 uA at tt, ss_cold and every slow or cold crossing, 41 to 49 uA at ff and 110 C, and 125 uA at fs, 1.98 V, 110 C.
 
 ## Runs at the crossings
 
@@ -113,7 +133,5 @@ Each note below is a failure met while mending the first circuit, with figures f
 | ff, 1.8 V, 27 C, passives high | 40.7 | 33.7 | 5.3 | 55.5 | 74.9 | 29.1 | 0.014 | 6.0 | 1.200 | 1.264 |
 
 Start-up settled in 14 to 23 us with peaks of 1.236 V or less, the highest at fs, 1.98 V, 110 C; the bias started in 7.7 to 9.0 us; the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.7 dB with low passives at ss is recorded here. At fs, 1.98 V, 110 C with no load the pass leakage (55 uA at VSG 0) needs the sink at 80 uA, and G stops a few tens of millivolts short of VIN, so VOUT sits 4.6 mV high; the 0.42 mV/mA of load regulation there has the same cause, and stays at 0.33 mV/mA with the current limit's clamp removed. At ff, 1.98 V, -10 C the amplifier stays saturated while VIN recovers from the 1.0 V dip until VIN reaches about 1.31 V, so VOUT follows VIN to 1.35 V. Each miss stands in `signoff/pending` with its figure.
-
-Cost of the compensating elements with no load, from DC operating points of the scratch netlists: the minimum load takes 21 to 27 uA at every corner and crossing; the leakage sink takes under 1 uA at tt, ss_cold and every cold or slow crossing, 26 to 31 uA at ff and 110 C, and 80 uA at fs, 1.98 V, 110 C.
 
 **Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (extracted amplifier, other blocks schematic, outside CI) gave 1.1867 to 1.2095 V over 400 values at 0.1 and 5 mA, with a sample sigma of 3.7 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
