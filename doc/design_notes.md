@@ -120,18 +120,18 @@ Cost of the compensating elements with no load, from DC operating points of the 
 
 ## Runs at the crossings
 
-`make crossings` runs the benches below on the schematic netlists of the circuit as committed at the crossings of the specification's ranges, outside CI, with the configuration `sweeps/crossings.toml` (fs and sf with nominal passives). Line regulation is not in that run, because its bench sweeps the supply itself. Figures in bold miss a row of the specification or of the project.
+`make crossings` runs the benches below on the schematic netlists of the final circuit at the crossings of the specification's ranges, outside CI, with the configuration `sweeps/crossings.toml` (fs and sf with nominal passives). Line regulation is not in that run, because its bench sweeps the supply itself. Figures in bold miss a row of the specification or of the project.
 
 | Crossing | iq (uA) | noise (nV/rtHz) | RC network (dB) | pm, 0.1 to 5 mA (deg) | pm with no load (deg) | PSRR (dB) | load (mV/mA) | short (mA) | after release (V) | after dip (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 110 C | 45.4 | 37.4 | 5.0 | 51.7 | 72.7 | 29.9 | 0.011 | 8.3 | 1.292 | 1.231 |
-| ff, 1.98 V, -10 C | 54.3 | 25.0 | 3.1 | 54.3 | 74.6 | 33.9 | 0.008 | 8.4 | 1.201 | **1.352** |
-| ff, 1.62 V, 110 C | 88.3 | 32.5 | 3.5 | 51.9 | 51.5 | 32.6 | 0.019 | 9.7 | **1.540** | 1.224 |
-| fs, 1.98 V, 110 C | **162.1** | 37.2 | 4.8 | 53.5 | 54.7 | 28.2 | **0.421** | 4.2 | 1.201 | 1.239 |
-| sf, 1.98 V, 110 C | 50.6 | 32.9 | 4.0 | 50.8 | 72.8 | 31.9 | 0.014 | 6.4 | 1.200 | 1.247 |
-| ss, 1.8 V, 27 C, passives low | 59.6 | 25.6 | 2.7 | 50.3 | 74.3 | 34.9 | 0.007 | 13.1 | **1.509** | 1.268 |
-| ff, 1.8 V, 27 C, passives high | 40.7 | 33.7 | 5.3 | 55.5 | 74.9 | 29.1 | 0.014 | 6.0 | 1.200 | 1.264 |
+| ss, 1.62 V, 110 C | 45.5 | 37.5 | 4.7 | 52.3 | 73.7 | 29.8 | 0.004 | 14.0 | 1.200 | 1.232 |
+| ff, 1.98 V, -10 C | 53.8 | 25.1 | 2.9 | 54.6 | 75.7 | 33.9 | 0.004 | 12.1 | 1.200 | **1.305** |
+| ff, 1.62 V, 110 C | 108.9 | 32.6 | 3.2 | 52.5 | 65.9 | 32.5 | 0.013 | 16.9 | 1.200 | 1.219 |
+| fs, 1.98 V, 110 C | **222.7** | 36.3 | 4.3 | 53.5 | 56.9 | 27.4 | **0.416** | 14.1 | 1.202 | 1.262 |
+| sf, 1.98 V, 110 C | 50.4 | 33.1 | 3.7 | 51.3 | 73.9 | 31.8 | 0.005 | 14.8 | 1.200 | 1.251 |
+| ss, 1.8 V, 27 C, passives low | 59.0 | 25.8 | 2.5 | 50.9 | 75.4 | 34.8 | 0.002 | 17.9 | 1.200 | 1.276 |
+| ff, 1.8 V, 27 C, passives high | 40.7 | 33.7 | 5.1 | 57.3 | 75.9 | 29.1 | 0.009 | 8.7 | 1.200 | 1.251 |
 
-Start-up settled in 14 to 23 us with peaks of 1.236 V or less, the highest at fs, 1.98 V, 110 C; the bias started in 7.7 to 9.0 us; the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.7 dB with low passives at ss is recorded here. At fs, 1.98 V, 110 C with no load the pass leakage (55 uA at VSG 0) needs the sink at 80 uA, and G stops a few tens of millivolts short of VIN, so VOUT sits 4.6 mV high; the 0.42 mV/mA of load regulation there has the same cause, and stays at 0.33 mV/mA with the current limit's clamp removed. At ff, 1.98 V, -10 C the amplifier stays saturated while VIN recovers from the 1.0 V dip until VIN reaches about 1.31 V, so VOUT follows VIN to 1.35 V. Each miss stands in `signoff/pending` with its figure.
+Start-up settled in 14 to 23 us; the peak was 1.200 V or less except at fs, 1.98 V, 110 C (1.319 V at 0.1 mA). The bias started in 7.9 to 9.3 us and the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.5 to 2.9 dB at three crossings is recorded here. Line regulation is not in that run, because its bench sweeps the supply itself. Scratch runs of the line bench on the same netlists gave 1.16 mV/V at fs, 1.98 V, 110 C with low passives and 1.75 mV/V with high passives, against 1 mV/V, and 0.91 mV/V or less at the other crossings. The misses at fs, 1.98 V, 110 C are W2 of the review, and the dropout peak at ff, 1.98 V, -10 C is W5. Each miss stands in `signoff/pending` with its figure.
 
 **Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (extracted amplifier, other blocks schematic, outside CI) gave 1.1867 to 1.2095 V over 400 values at 0.1 and 5 mA, with a sample sigma of 3.7 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
