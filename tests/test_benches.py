@@ -456,26 +456,17 @@ def test_overload_foldback(run_bench):
     assert run.figures.get("peak_v") == [pytest.approx(expected_v, abs=OVERLOAD_PEAK_TOLERANCE_V)]
 
 
-def test_overload_late(run_bench):
-    run = run_bench("overload", "overload_late")
-    assert_failed(run, "does not recover")
-
-
-def test_overload_latch(run_bench):
-    run = run_bench("overload", "overload_latch")
-    assert_failed(run, "does not recover")
-
-
-def test_overload_unsettled(run_bench):
-    run = run_bench("overload", "overload_unsettled")
-    assert_failed(run, "not settled before the short")
-    assert "i_short_ma" not in run.figures
-
-
-def test_overload_wandering(run_bench):
-    run = run_bench("overload", "overload_wandering")
-    assert_failed(run, "short current not settled")
-    assert "i_short_ma" not in run.figures
+@pytest.mark.parametrize("case, reason, withheld", [
+    ("overload_late", "does not recover", None),
+    ("overload_latch", "does not recover", None),
+    ("overload_unsettled", "not settled before the short", "i_short_ma"),
+    ("overload_wandering", "short current not settled", "i_short_ma"),
+])
+def test_overload_fails(run_bench, case, reason, withheld):
+    run = run_bench("overload", case)
+    assert_failed(run, reason)
+    if withheld:
+        assert withheld not in run.figures
 
 
 # dropout
@@ -504,12 +495,12 @@ def test_dropout_slope(run_bench):
     assert run.figures.get("peak_v") == [pytest.approx(value, abs=1e-4) for value in expected]
 
 
-def test_dropout_stuck(run_bench):
-    run = run_bench("dropout", "dropout_stuck")
-    assert_failed(run, "does not recover")
-
-
-def test_dropout_unsettled(run_bench):
-    run = run_bench("dropout", "dropout_unsettled")
-    assert_failed(run, "not settled before the dip")
-    assert "peak_v" not in run.figures
+@pytest.mark.parametrize("case, reason, withheld", [
+    ("dropout_stuck", "does not recover", None),
+    ("dropout_unsettled", "not settled before the dip", "peak_v"),
+])
+def test_dropout_fails(run_bench, case, reason, withheld):
+    run = run_bench("dropout", case)
+    assert_failed(run, reason)
+    if withheld:
+        assert withheld not in run.figures
