@@ -16,10 +16,10 @@ ibiasp vbp 0 1u
 
 * load
 * The next stage: the pass device and its gate diode, sized as in the regulator.
-xpass vout g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.6 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=100 m=100
-xgatediode g g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.6 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=2 m=2
+xpass vout g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.6 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=120 m=120
+xgatediode g g vin vin sky130_fd_pr__pfet_01v8_lvt L=0.6 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
 * A behavioural sink that falls to zero at 0 V keeps the operating point off the state where VOUT sits
-* below ground with the current limit folded back; at 1.2 V it is a plain sink of iload.
+* below ground in current limit; at 1.2 V it is a plain sink of iload.
 bload vout 0 i = {iload}*tanh(v(vout)/0.05)
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 

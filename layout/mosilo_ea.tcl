@@ -13,6 +13,7 @@ set sizes {
     M7            pfet_01v8_lvt  4     2     1   2
     MFOLLOWSOURCE pfet_01v8      4     4     4   4
     MLIMIT        pfet_01v8      4     4     1   5
+    MLIMITREF     pfet_01v8      4     4     1   5
     MCOPYP        pfet_01v8      1     8     1   1
     MCLAMPSOURCE  pfet_01v8      4     4     4   4
     MCLAMP        pfet_01v8      4     1     1   1
@@ -24,34 +25,37 @@ set sizes {
     M8            nfet_01v8      2     4     3   1
     MLOCALN       nfet_01v8      2     4     1   2
     MCOPYN        nfet_01v8      2     4     1   1
-    MLEAKSINK     nfet_01v8      4     0.5   7   1
+    MLEAKSINK     nfet_01v8      4     0.5   11  1
     MLEAKDIODE    nfet_01v8      4     0.5   1   1
     MLIMITDIODE   nfet_01v8      1     1     1   1
     MLIMITMIRROR  nfet_01v8      1     1     1   1
-    M9            pfet_01v8_lvt  20    1     20  1
+    M9            pfet_01v8_lvt  30    1     20  1
     MSENSE        pfet_01v8_lvt  4     0.6   4   1
     MREPLICA      pfet_01v8_lvt  5     0.6   60  1
+    MRELEASE      nfet_01v8      15    0.15  1   4
 }
 # Resistors: segment length and count; the segments are joined in series by metal1. An even
-# count brings both ends of RF, RLOAD, RLIMITREF and RFOLDBACK to the top, beside the input pair.
+# count brings both ends of RF, RLOAD and RRELEASE to the top, beside the input pair.
 set resistors {
     R3         {5     1}
     R4         {5     1}
     R6         {6.67  1}
     RF         {25    22}
     RLOAD      {25    2}
-    RLIMITREF  {25    8}
-    RFOLDBACK  {25    10}
+    RRELEASE   {25    16}
 }
-# MIM capacitors: side of the square, top plate net, bottom plate net.
+# MIM capacitors: side of the square, top plate net, bottom plate net. CRELEASE stands over
+# its clamp; the others stand in the column.
 set capacitors {
-    CM1  60  Y      VOUT
-    CM2  46  X      VOUT
-    CF   30  GATE8  Z
+    CM1       60  Y             VOUT
+    CM2       46  X             VOUT
+    CF        30  GATE8         Z
+    CRELEASE  16  RELEASE_GATE  VOUT
 }
 # Trunks: vertical metal3 in the left field, one a net, in this order from the left. Each group is a
 # row of devices with a channel of horizontal metal2 tracks above and below, and metal1 stubs drop
-# from each terminal onto its net's track. The MIM capacitors stand in a column on the right.
+# from each terminal onto its net's track. The MIM capacitors but CRELEASE stand in a column on
+# the right.
 set trunks {
     VSS VIN VOUT G PASS_GATE X Y Z GATE8 VBNA VBPA VBP SENSESOURCE LEAK LIMIT LIMSENSE TAIL
     DIODE1 INN INP
@@ -341,19 +345,73 @@ foreach top {D A B B A D} bottom {D B A A B D} {
 # Tie the ring to TAIL from its left side.
 stub [expr {$pair_x1 + 0.205}] [track_y pair_mid TAIL] pair_mid TAIL
 
-# group: RC network, load and limit reference
-# RF, RLOAD, RLIMITREF and RFOLDBACK as straight segments in series, in the pair's band to its
-# right, with their channel above the pair's ring.
-puts "layout: RF, RLOAD, RLIMITREF, RFOLDBACK"
-channel res_top [expr {$ring_top + 5.8}] {GATE8 VBNA VOUT VSS VIN LIMIT}
+# group: RC network and load
+# RF and RLOAD as straight segments in series, in the pair's band to its right, with their
+# channel above the pair's ring.
+puts "layout: RF, RLOAD"
+channel res_top [expr {$ring_top + 5.8}] {GATE8 VBNA VOUT VSS}
 set x [expr {$pair_x2 + 3.0}]
-foreach name {RF RLOAD RLIMITREF RFOLDBACK} start {GATE8 VOUT VIN LIMIT} end {VBNA VSS LIMIT VOUT} {
+foreach name {RF RLOAD} start {GATE8 VOUT} end {VBNA VSS} {
     lassign [resistor $name $x [expr {$ring_top - 0.2}]] xt yt xb yb xr
     if {$yb != $yt} {error "$name needs an even count of segments"}
     stub $xt $yt res_top $start
     stub $xb $yb res_top $end
     set x [expr {$xr + 2.0}]
 }
+
+# group: release clamp
+# RRELEASE and MRELEASE side by side in the same band, with CRELEASE over both, so that
+# RELEASE_GATE stays local and needs no trunk: metal1 from RRELEASE's right end down to
+# MRELEASE's gates, and a via stack from that wire into CRELEASE's top plate. MRELEASE has its
+# gates below, so that its sources and drains reach the channel above; a p tap stands at its
+# right. Draw MRELEASE's four fingers as one-finger units: at L 0.15 the generator puts the gate
+# contacts of a multi-finger device on both sides, which leaves no room for the stubs.
+puts "layout: release clamp"
+set res_top_y [expr {$ring_top - 0.2}]
+lassign [resistor RRELEASE $x $res_top_y] xt yt xb yb xr
+if {$yb != $yt} {error "RRELEASE needs an even count of segments"}
+stub $xt $yt res_top VSS
+set gate_x [expr {$xr + 0.6}]
+set release_x [expr {$xr + 1.4}]
+set release_y [expr {$ring_top - 0.5 - [w MRELEASE]}]
+set x $release_x
+for {set k 0} {$k < [lindex $size(MRELEASE) 4]} {incr k} {
+    set release_right [mos MRELEASE_$k MRELEASE $x $release_y -1]
+    sd MRELEASE_$k 0 res_top VSS
+    sd MRELEASE_$k 1 res_top VOUT
+    set x [expr {$release_right + $unit_gap}]
+}
+# join the gates to RRELEASE's end
+lassign $geo(MRELEASE_[expr {$k - 1}]) ox - - - - - release_gate_y
+hwire metal1 $gate_x [expr {$ox + 0.1}] $release_gate_y 0.23
+vwire metal1 $gate_x [expr {$release_gate_y - 0.115}] [expr {$yb + 0.115}] $stub_width
+hwire metal1 $xb $gate_x $yb 0.23
+# tap
+set tap_x1 [expr {$release_right + 0.5}]
+tap p $tap_x1 $release_y [expr {$tap_x1 + 0.41}] [expr {$ring_top - 0.5}]
+stub [expr {$tap_x1 + 0.205}] [expr {$ring_top - 0.6}] res_top VSS
+# capacitor
+# Its right edge meets the tap's and its top stays within the channel's band. The via stack to
+# its top plate sits 2.14 um below the plate, which keeps the stack's metal3 1.34 um from the
+# MIM layer (capm.11) and its metal4 clear of CM1's top feed, which passes below.
+set release_side [lindex $capacitors [expr {[lsearch -exact $capacitors CRELEASE] + 1}]]
+set half [expr {$release_side / 2.0}]
+set release_cap_right [expr {$tap_x1 + 0.41}]
+set ox [expr {$release_cap_right - $half - 0.93}]
+set oy [expr {$ring_top + 4.0 - $half}]
+place CRELEASE cap_mim_m3_1 $ox $oy w $release_side l $release_side
+# top plate: a via stack below the plate on the gate's wire, then metal4 up into it
+set stack_y [expr {$oy - $half - 2.14}]
+via1 $gate_x $stack_y
+via2 $gate_x $stack_y
+rect metal3 [expr {$gate_x - 0.4}] [expr {$stack_y - 0.4}] [expr {$gate_x + 0.4}] [expr {$stack_y + 0.4}]
+via via3 $gate_x $stack_y 0.2
+vwire metal4 $gate_x [expr {$stack_y - 0.5}] [expr {$oy - $half + 1.0}] 1.0
+# bottom plate: metal3 from a via on the VOUT track into the plate's left edge
+set yv [track_y res_top VOUT]
+set xv [expr {$ox - $half - 0.93 - 0.8}]
+via2 $xv $yv
+hwire metal3 [expr {$xv - 0.4}] [expr {$ox - $half - 0.43}] $yv 0.8
 set y [expr {$ring_bottom - 2.5}]
 
 # group: tail source and first PMOS mirror
@@ -404,20 +462,24 @@ stub [expr {$row_x0 - 0.6}] $tap_y pmos2_top VIN
 lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MFOLLOWSOURCE] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
 set y [expr {$next_y - 1.5}]
 
-# group: clamp source, clamp and limit sense
-# MCLAMPSOURCE in four blocks, then MCLAMP and MLIMITSENSE. One n-well on VIN.
-puts "layout: clamp and limit sense"
+# group: clamp source, limit reference, clamp and limit sense
+# MCLAMPSOURCE in four blocks with MLIMITREF's five units between them, three in the middle, as
+# in the row above; then MCLAMP and MLIMITSENSE. One n-well on VIN.
+puts "layout: clamp, limit reference and limit sense"
 set tap_y $y
 set y [channel pmos3_top [expr {$y - 0.6}] {VIN VBP LIMIT PASS_GATE}]
 set gy [expr {$y - 0.6}]
-set next_y [channel pmos3_bottom [expr {$gy - [w MCLAMPSOURCE] - 0.5}] {VIN CLAMPSOURCE X LIMSENSE}]
+set next_y [channel pmos3_bottom [expr {$gy - [w MCLAMPSOURCE] - 0.5}] \
+    {VIN CLAMPSOURCE X LIMSENSE LIMIT}]
 set x $row_x0
 set nets {
     MCLAMPSOURCE {VBP VIN CLAMPSOURCE}
+    MLIMITREF    {VBP VIN LIMIT}
     MCLAMP       {LIMIT CLAMPSOURCE X}
     MLIMITSENSE  {PASS_GATE VIN LIMSENSE}
 }
-foreach name {MCLAMPSOURCE MCLAMPSOURCE MCLAMPSOURCE MCLAMPSOURCE MCLAMP MLIMITSENSE} {
+foreach name {MCLAMPSOURCE MLIMITREF MCLAMPSOURCE MLIMITREF MLIMITREF MLIMITREF MCLAMPSOURCE
+        MLIMITREF MCLAMPSOURCE MCLAMP MLIMITSENSE} {
     set inst ${name}_$placed($name)
     set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
     lassign [dict get $nets $name] g s d
@@ -551,9 +613,11 @@ foreach well $nwells {
 # capacitors
 # The generator puts the top plate on metal4 and the bottom plate's metal3 at its side.
 puts "layout: capacitors"
-set cap_x [expr {$right_edge + 6.0}]
+# Keep the column clear of CRELEASE.
+set cap_x [expr {max($right_edge + 6.0, $release_cap_right + 2.0)}]
 set cy -1.0
 foreach {name side top bottom} $capacitors {
+    if {$name eq "CRELEASE"} continue
     set half [expr {$side / 2.0}]
     set ox [expr {$cap_x + $half + 0.93}]
     set oy [expr {$cy - $half - 0.2}]
