@@ -25,7 +25,7 @@ set sizes {
     M8            nfet_01v8      2     4     3   1
     MLOCALN       nfet_01v8      2     4     1   2
     MCOPYN        nfet_01v8      2     4     1   1
-    MLEAKSINK     nfet_01v8      4     0.5   11  1
+    MLEAKSINK     nfet_01v8      4     0.5   9   1
     MLEAKDIODE    nfet_01v8      4     0.5   1   1
     MLIMITDIODE   nfet_01v8      1     1     1   1
     MLIMITMIRROR  nfet_01v8      1     1     1   1

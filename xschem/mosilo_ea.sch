@@ -229,14 +229,14 @@ C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MLEAKSINK
 W=4
 L=0.5
 nf=1
-mult=11
+mult=9
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1380 220 0 0 {name=l78 sig_type=std_logic lab=LEAK}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l79 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 1420 220 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 250 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {11 copies: 1.4 times the pass leakage at VSG 0, so G need not quite reach VIN at fs and 110 C} 1460 210 0 0 0.25 0.25 {}
+T {9 copies: 1.1 times the pass leakage at VSG 0; more would break 120 uA at ff_hot} 1460 210 0 0 0.25 0.25 {}
 T {load-following bias} 1700 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 80 0 0 {name=MSENSE
 W=4
