@@ -80,7 +80,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - V2
      - The 3 mm / 0.35 um lvt pass device leaked 0.6 mA at ff and 110 C and a sink of seven times that took 5.6 mA at ff_hot and 10 to 15 mA at fs, 1.98 V, 110 C.
      - major
-     - The pass device is 2.4 mm at L 0.6 um (24 uA of leakage at VSG 0 and ff_hot). The follower is 600/1 um, so its own leakage holds G only a few tens of millivolts below VIN. The sink is 11 copies of an eighth-size replica, 1.4 times the pass leakage with its gate at VIN.
+     - The pass device is 2.4 mm at L 0.6 um (24 uA of leakage at VSG 0 and ff_hot). The follower is 600/1 um, so its own leakage holds G only a few tens of millivolts below VIN. The sink is 9 copies of an eighth-size replica, 1.1 times the pass leakage with its gate at VIN.
      - iq at every corner, row ``quiescent_corners`` (120 uA or less); the README gives the figures. The crossing fs, 1.98 V, 110 C stands in ``signoff/pending``.
    * - V3
      - At ss, 1.62 V and 110 C the noise bench read 40.4 nV/rtHz against 40.
@@ -115,7 +115,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - W2
      - At fs, 1.98 V, 110 C G stopped 37 mV below VIN, the pass device leaked 125 uA there against a sink sized at VSG 0, the no-load output sat at 1.205 to 1.211 V and start-up at 0.1 mA peaked at 1.326 V with high resistors.
      - major
-     - The sink is 11 replica copies, 1.4 times the pass leakage at VSG 0, for about 106 uA at ff_hot. The rest stays open.
+     - The sink is 9 replica copies, 1.1 times the pass leakage at VSG 0, for 107.6 uA at ff_hot with the drawn amplifier; 11 copies broke the 120 uA row there. The rest stays open.
      - iq at every corner; the crossings run. Open in ``signoff/pending`` at fs, 1.98 V, 110 C: 223 uA with no load, load regulation of 0.42 mV/mA, line regulation of 1.16 to 1.75 mV/V, and a start-up peak at 0.1 mA of 1.32 V (1.38 V with high resistors).
    * - W3
      - The current limit's clamp conducted at 5 mA at the hot crossings with high resistors, closing a local loop around X and G and adding the limit mirror's noise: 44.5 nV/rtHz.

@@ -74,6 +74,8 @@ The noise bench must short RF across its own two nets. After RF moved to VBNA th
 
 **ImageMagick's SVG renderer dropped colours and paths.** The first noise plot, written as SVG and converted by `magick`, came out with black grid lines and no curves. `scripts/plot_noise.py` now draws with ImageMagick's own primitives.
 
+**Scratch runs without the sign-off's ngspice mode read low.** The scratch copies used while designing ran ngspice without its hsa compatibility mode, which `signoff` selects, and read 3.5 uA less no-load current at tt and 14 uA less at ff_hot than `signoff sim` on the same netlist; the sink was sized on them and then broke the 120 uA row by 1.4 uA. Every figure in the documents is from `signoff run` or `signoff sim`; the scratch figures in these notes are marked as such and compare designs only.
+
 **The accuracy check counted the start of the run.** Three of 90 samples failed a 1 mV settling check over the whole 20 us, because the output moves by about 1 mV as Cbp settles from the operating point. The check now covers the 5 us measurement window, with a bound of 0.1 mV.
 
 ## Mended circuit
@@ -112,11 +114,11 @@ A reviewer who had no part in the design ran the mended circuit at skews and pas
 1. A soft-start of the reference seen by the pair (330 um of res_high_po and 10 pF, with an lvt NMOS diode that pulls it toward FB when FB collapses) changed nothing. The peak comes within nanoseconds of release, before the loop acts, so it is set by the charge the limit current puts on 22 pF, not by the loop's target: 1.50 V at tt.
 2. A release clamp at VOUT: MRELEASE (60/0.15 um) with its gate coupled to VOUT through CRELEASE (0.5 pF) and held at VSS by RRELEASE (400 um of res_high_po). The nanosecond rise kicks the gate on for some tens of nanoseconds, and MRELEASE takes the limit current until the loop has turned the pass device down. A 40/0.15 um device with 0.4 pF left 1.302 V at fs, 1.98 V, 110 C; the kept size leaves 1.205 V or less at every corner and crossing. A 10 us start-up ramp lifts the gate by millivolts only, and at DC the device is off with its gate at VSS.
 
-**The gate cannot reach VIN at fs, 1.98 V and 110 C (W2).** The follower leaks 6 to 8 uA at 40 mV of source-gate voltage there, and X stops 80 mV below VIN with M7 in triode, so G stops 32 to 37 mV below VIN, where the pass device leaks about twice its VSG-0 figure. With 7 sink copies the no-load output sat at 1.239 V. Eleven copies (1.4 times the leakage at VSG 0) hold it at 1.204 V and cost 106 uA at ff_hot against the 120 uA row; 16 copies held the start-up peak with high resistors to 1.39 V but drew 132 uA at ff_hot. The start-up peak with high resistors (1.38 V) and the no-load current (196 uA) at that crossing stay open.
+**The gate cannot reach VIN at fs, 1.98 V and 110 C (W2).** The follower leaks 6 to 8 uA at 40 mV of source-gate voltage there, and X stops 80 mV below VIN with M7 in triode, so G stops 32 to 37 mV below VIN, where the pass device leaks about twice its VSG-0 figure. With 7 sink copies the no-load output sat at 1.239 V, and 11 copies (1.4 times the leakage at VSG 0) held it at 1.204 V. With the drawn amplifier, 11 copies drew 121.4 uA at ff_hot against the 120 uA row, so the sink is 9 copies (1.1 times the leakage), 107.6 uA at ff_hot extracted, and the no-load output at fs, 1.98 V, 110 C sits at 1.208 V. 16 copies had held the start-up peak with high resistors to 1.39 V. The no-load current, the start-up peak and the regulation at that crossing stay open.
 
 **The loop saturates through a dip (W5).** Below about 1.3 V of input the bias cannot run, because its standard PMOS mirrors need 1.2 V at cold, slow corners. VOUT then follows VIN until the loop wakes, 1.28 V at ss_cold and 1.30 V at ff, 1.98 V, -10 C. An lvt PMOS line for VBP (the bias mirror and every VBP copy) woke the loop 0.3 V earlier (1.20 V at ss_cold, 1.27 V at ff, -10 C), but the limit and its clamp source on that line then let 71 to 170 mA through a short, so the standard line stays.
 
-Cost of the compensating elements with no load, from DC operating points of the scratch netlists of the final circuit: the minimum load takes 20 to 29 uA at every corner and crossing; the leakage sink takes under 1.2 uA at tt, ss_cold and every slow or cold crossing, 41 to 49 uA at ff and 110 C, and 125 uA at fs, 1.98 V, 110 C.
+Cost of the compensating elements with no load, from DC operating points of scratch netlists equal to the final schematics: the minimum load takes 19 to 27 uA at every corner and crossing; the leakage sink takes under 1 uA at tt, ss_cold and every slow or cold crossing, 44 to 52 uA at ff and 110 C, and 128 uA at fs, 1.98 V, 110 C.
 
 ## Runs at the crossings
 
