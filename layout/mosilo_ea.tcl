@@ -14,7 +14,7 @@ set sizes {
     MFOLLOWSOURCE pfet_01v8      4     4     4   4
     MLIMIT        pfet_01v8      4     4     1   5
     MLIMITREF     pfet_01v8      4     4     1   5
-    MCOPYP        pfet_01v8      1     8     1   1
+    MCOPYP        pfet_01v8      0.5   4     1   1
     MCLAMPSOURCE  pfet_01v8      4     4     4   4
     MCLAMP        pfet_01v8      4     1     1   1
     MLIMITSENSE   pfet_01v8_lvt  1     0.6   1   1

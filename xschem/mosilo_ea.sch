@@ -251,8 +251,8 @@ C {devices/lab_pin.sym} 1720 80 0 1 {name=l84 sig_type=std_logic lab=SENSESOURCE
 C {devices/lab_pin.sym} 1720 110 0 1 {name=l85 sig_type=std_logic lab=VBNA}
 T {16 um, a 150th of the pass device; its gate is the pass gate, so the loop bench opens this loop too} 1760 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 220 0 0 {name=MCOPYP
-W=1
-L=8
+W=0.5
+L=4
 nf=1
 mult=1
 model=pfet_01v8
@@ -261,7 +261,7 @@ C {devices/lab_pin.sym} 1680 220 0 0 {name=l86 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1720 190 0 1 {name=l87 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1720 220 0 1 {name=l88 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1720 250 0 1 {name=l89 sig_type=std_logic lab=VBNA}
-T {an eighth of a unit: low no-load bias keeps nested Miller stable with 25 uA in the pass device} 1760 210 0 0 0.25 0.25 {}
+T {an eighth of a unit: low no-load bias keeps nested Miller stable; 0.5/4 um, since the 1/8 um bin has a negative Pclm at ss} 1760 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 80 0 0 {name=MLOCALN
 W=2
 L=4

@@ -120,6 +120,8 @@ A reviewer who had no part in the design ran the mended circuit at skews and pas
 
 Cost of the compensating elements with no load, from DC operating points of scratch netlists equal to the final schematics: the minimum load takes 19 to 27 uA at every corner and crossing; the leakage sink takes under 1 uA at tt, ss_cold and every slow or cold crossing, 44 to 52 uA at ff and 110 C, and 128 uA at fs, 1.98 V, 110 C.
 
+**The no-load bias device sat in a broken model bin.** MCOPYP at 1/8 um falls in a pfet_01v8 bin whose Pclm is negative at ss. `signoff` runs ngspice with `ng_nomodcheck`, so its runs went on; a scratch run of the line bench at ss, 1.62 V, 110 C, with the model check on, stopped there. MCOPYP is 0.5/4 um, the same W/L in a bin that passes the check at every corner and crossing; a scratch run of the iq bench with the check on then reported no fatal parameter at 13 corners and crossings.
+
 ## Runs at the crossings
 
 `make crossings` runs the benches below on the schematic netlists of the final circuit at the crossings of the specification's ranges, outside CI, with the configuration `sweeps/crossings.toml` (fs and sf with nominal passives). Line regulation is not in that run, because its bench sweeps the supply itself. Figures in bold miss a row of the specification or of the project.
