@@ -391,6 +391,12 @@ def test_noise_off_branch(run_bench):
     assert_failed(run, "off the regulating branch")
 
 
+def test_noise_shorted_off_branch(run_bench):
+    run = run_bench("noise", "noise_shorted_off_branch")
+    assert_failed(run, "off the regulating branch with RF shorted")
+    assert "rc_gain_db" not in run.figures
+
+
 # quiescent current
 def test_iq_resistor(run_bench):
     expected_ua = 1e6 * SUPPLY_V / read_parameters("iq_resistor")["r_quiescent"]
