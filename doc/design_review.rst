@@ -116,7 +116,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - At fs, 1.98 V, 110 C G stopped 37 mV below VIN, the pass device leaked 125 uA there against a sink sized at VSG 0, the no-load output sat at 1.205 to 1.211 V and start-up at 0.1 mA peaked at 1.326 V with high resistors.
      - major
      - The sink is 9 replica copies, 1.1 times the pass leakage at VSG 0, for 107.6 uA at ff_hot with the drawn amplifier; 11 copies broke the 120 uA row there. The rest stays open.
-     - iq at every corner; the crossings run. Open in ``signoff/pending`` at fs, 1.98 V, 110 C: 223 uA with no load, load regulation of 0.42 mV/mA, line regulation of 1.16 to 1.75 mV/V, and a start-up peak at 0.1 mA of 1.32 V (1.38 V with high resistors).
+     - iq at every corner; the crossings run. Open in ``signoff/pending`` at fs, 1.98 V, 110 C: 197 uA with no load, load regulation of 0.53 mV/mA, line regulation of 1.9 to 2.9 mV/V, and a start-up peak at 0.1 mA of 1.36 V.
    * - W3
      - The current limit's clamp conducted at 5 mA at the hot crossings with high resistors, closing a local loop around X and G and adding the limit mirror's noise: 44.5 nV/rtHz.
      - major
@@ -130,8 +130,8 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - W5
      - The loop saturates in dropout: at ff, 1.98 V, -10 C VOUT reached 1.346 V after a dip to 1.0 V, and a 1 us recovery ramp gives 1.5 to 1.6 V.
      - major
-     - Not fixed. The amplifier wakes only once VIN has reached about 1.3 V, because the bias's standard PMOS need 1.2 V there; an lvt bias line woke it earlier but broke the current limit. The row's 10 us ramp passes at every corner.
-     - dropout at every corner. Open in ``signoff/pending``: 1.305 V at ff, 1.98 V, -10 C. The 1 us ramp is not a row.
+     - Not fixed at the cause. The amplifier wakes only once VIN has reached about 1.3 V, because the bias's standard PMOS need 1.2 V there; an lvt bias line woke it earlier but broke the current limit. The row's 10 us ramp passes at every corner and crossing.
+     - dropout at every corner and crossing: 1.289 V at ff, 1.98 V, -10 C, the highest. The 1 us ramp is not a row.
    * - W6
      - The release of a short peaked at 1.32 to 1.37 V at the hot skew crossings.
      - minor

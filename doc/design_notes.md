@@ -114,7 +114,7 @@ A reviewer who had no part in the design ran the mended circuit at skews and pas
 1. A soft-start of the reference seen by the pair (330 um of res_high_po and 10 pF, with an lvt NMOS diode that pulls it toward FB when FB collapses) changed nothing. The peak comes within nanoseconds of release, before the loop acts, so it is set by the charge the limit current puts on 22 pF, not by the loop's target: 1.50 V at tt.
 2. A release clamp at VOUT: MRELEASE (60/0.15 um) with its gate coupled to VOUT through CRELEASE (0.5 pF) and held at VSS by RRELEASE (400 um of res_high_po). The nanosecond rise kicks the gate on for some tens of nanoseconds, and MRELEASE takes the limit current until the loop has turned the pass device down. A 40/0.15 um device with 0.4 pF left 1.302 V at fs, 1.98 V, 110 C; the kept size leaves 1.205 V or less at every corner and crossing. A 10 us start-up ramp lifts the gate by millivolts only, and at DC the device is off with its gate at VSS.
 
-**The gate cannot reach VIN at fs, 1.98 V and 110 C (W2).** The follower leaks 6 to 8 uA at 40 mV of source-gate voltage there, and X stops 80 mV below VIN with M7 in triode, so G stops 32 to 37 mV below VIN, where the pass device leaks about twice its VSG-0 figure. With 7 sink copies the no-load output sat at 1.239 V, and 11 copies (1.4 times the leakage at VSG 0) held it at 1.204 V. With the drawn amplifier, 11 copies drew 121.4 uA at ff_hot against the 120 uA row, so the sink is 9 copies (1.1 times the leakage), 107.6 uA at ff_hot extracted, and the no-load output at fs, 1.98 V, 110 C sits at 1.208 V. 16 copies had held the start-up peak with high resistors to 1.39 V. The no-load current, the start-up peak and the regulation at that crossing stay open.
+**The gate cannot reach VIN at fs, 1.98 V and 110 C (W2).** The follower leaks 6 to 8 uA at 40 mV of source-gate voltage there, and X stops 80 mV below VIN with M7 in triode, so G stops 32 to 37 mV below VIN, where the pass device leaks about twice its VSG-0 figure. With 7 sink copies the no-load output sat at 1.239 V, and 11 copies (1.4 times the leakage at VSG 0) held it at 1.204 V. With the drawn amplifier, 11 copies drew 121.4 uA at ff_hot against the 120 uA row, so the sink is 9 copies (1.1 times the leakage), 107.6 uA at ff_hot extracted, and the no-load output at fs, 1.98 V, 110 C sits at 1.22 V (crossings run). 16 copies had held the start-up peak with high resistors to 1.39 V. The no-load current, the start-up peak and the regulation at that crossing stay open.
 
 **The loop saturates through a dip (W5).** Below about 1.3 V of input the bias cannot run, because its standard PMOS mirrors need 1.2 V at cold, slow corners. VOUT then follows VIN until the loop wakes, 1.28 V at ss_cold and 1.30 V at ff, 1.98 V, -10 C. An lvt PMOS line for VBP (the bias mirror and every VBP copy) woke the loop 0.3 V earlier (1.20 V at ss_cold, 1.27 V at ff, -10 C), but the limit and its clamp source on that line then let 71 to 170 mA through a short, so the standard line stays.
 
@@ -128,14 +128,14 @@ Cost of the compensating elements with no load, from DC operating points of scra
 
 | Crossing | iq (uA) | noise (nV/rtHz) | RC network (dB) | pm, 0.1 to 5 mA (deg) | pm with no load (deg) | PSRR (dB) | load (mV/mA) | short (mA) | after release (V) | after dip (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, 110 C | 45.5 | 37.5 | 4.7 | 52.3 | 73.7 | 29.8 | 0.004 | 14.0 | 1.200 | 1.232 |
-| ff, 1.98 V, -10 C | 53.8 | 25.1 | 2.9 | 54.6 | 75.7 | 33.9 | 0.004 | 12.1 | 1.200 | **1.305** |
-| ff, 1.62 V, 110 C | 108.9 | 32.6 | 3.2 | 52.5 | 65.9 | 32.5 | 0.013 | 16.9 | 1.200 | 1.219 |
-| fs, 1.98 V, 110 C | **222.7** | 36.3 | 4.3 | 53.5 | 56.9 | 27.4 | **0.416** | 14.1 | 1.202 | 1.262 |
-| sf, 1.98 V, 110 C | 50.4 | 33.1 | 3.7 | 51.3 | 73.9 | 31.8 | 0.005 | 14.8 | 1.200 | 1.251 |
-| ss, 1.8 V, 27 C, passives low | 59.0 | 25.8 | 2.5 | 50.9 | 75.4 | 34.8 | 0.002 | 17.9 | 1.200 | 1.276 |
-| ff, 1.8 V, 27 C, passives high | 40.7 | 33.7 | 5.1 | 57.3 | 75.9 | 29.1 | 0.009 | 8.7 | 1.200 | 1.251 |
+| ss, 1.62 V, 110 C | 45.5 | 37.3 | 4.7 | 52.2 | 72.7 | 29.8 | 0.004 | 14.0 | 1.200 | 1.232 |
+| ff, 1.98 V, -10 C | 55.3 | 24.8 | 2.8 | 54.2 | 72.2 | 34.0 | 0.005 | 12.1 | 1.200 | 1.289 |
+| ff, 1.62 V, 110 C | 98.2 | 32.5 | 3.2 | 52.3 | 55.2 | 32.6 | 0.014 | 16.9 | 1.200 | 1.219 |
+| fs, 1.98 V, 110 C | **196.9** | 36.2 | 4.3 | 53.3 | 58.1 | 27.3 | **0.525** | 14.1 | 1.202 | 1.280 |
+| sf, 1.98 V, 110 C | 50.7 | 33.0 | 3.7 | 51.2 | 72.7 | 31.8 | 0.005 | 14.8 | 1.200 | 1.250 |
+| ss, 1.8 V, 27 C, passives low | 59.9 | 25.6 | 2.4 | 50.6 | 73.1 | 34.9 | 0.003 | 17.9 | 1.200 | 1.276 |
+| ff, 1.8 V, 27 C, passives high | 41.6 | 33.2 | 5.1 | 57.0 | 72.9 | 29.2 | 0.010 | 8.7 | 1.200 | 1.250 |
 
-Start-up settled in 14 to 23 us; the peak was 1.200 V or less except at fs, 1.98 V, 110 C (1.319 V at 0.1 mA). The bias started in 7.9 to 9.3 us and the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.5 to 2.9 dB at three crossings is recorded here. Line regulation is not in that run, because its bench sweeps the supply itself. Scratch runs of the line bench on the same netlists gave 1.16 mV/V at fs, 1.98 V, 110 C with low passives and 1.75 mV/V with high passives, against 1 mV/V, and 0.91 mV/V or less at the other crossings. The misses at fs, 1.98 V, 110 C are W2 of the review, and the dropout peak at ff, 1.98 V, -10 C is W5. Each miss stands in `signoff/pending` with its figure.
+Start-up settled in 16 to 23 us; the peak was 1.200 V or less except at fs, 1.98 V, 110 C (1.357 V at 0.1 mA). The bias started in 7.9 to 9.3 us and the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.4 to 2.8 dB at two crossings is recorded here. Line regulation is not in that run, because its bench sweeps the supply itself. Scratch runs of the line bench on netlists equal to the final schematics, in the sign-off's ngspice mode, gave 1.88, 2.38 and 2.93 mV/V at fs, 1.98 V, 110 C with low, nominal and high passives, against 1 mV/V, and 0.80 mV/V or less at the other crossings and at sf, 1.62 V, -10 C. The misses at fs, 1.98 V, 110 C are W2 of the review. Each stands in `signoff/pending` with its figure.
 
-**Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (extracted amplifier, other blocks schematic, outside CI) gave 1.1867 to 1.2095 V over 400 values at 0.1 and 5 mA, with a sample sigma of 3.7 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
+**Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (extracted amplifier, other blocks schematic, outside CI) gave 1.1879 to 1.2112 V over 200 samples at 0.1 and 5 mA, with a sample sigma of 3.9 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
