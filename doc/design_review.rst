@@ -128,7 +128,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - The foldback is gone. The release overshoot it was there for is taken at VOUT by a release clamp (MRELEASE, kicked through CRELEASE by a fast rise of VOUT).
      - overload at every corner and crossing; a short released into a 5 mA constant-current sink, run outside the sign-off, recovers at tt, ss_cold, ff_hot and at ff and fs, 1.98 V, 110 C with high resistors.
    * - W5
-     - The loop saturates in dropout: at ff, 1.98 V, -10 C VOUT reached 1.346 V after a dip to 1.0 V, and a 1 us recovery ramp gives 1.5 to 1.6 V.
+     - The loop saturates in dropout: at ff, 1.98 V, -10 C VOUT reached 1.346 V after a dip to 1.0 V, and a 1 us recovery ramp gives 1.5 to 1.6 V. On the final circuit the 1 us ramp gives 1.43 to 1.57 V.
      - major
      - Not fixed at the cause. The amplifier wakes only once VIN has reached about 1.3 V, because the bias's standard PMOS need 1.2 V there; an lvt bias line woke it earlier but broke the current limit. The row's 10 us ramp passes at every corner and crossing.
      - dropout at every corner and crossing: 1.289 V at ff, 1.98 V, -10 C, the highest. The 1 us ramp is not a row.
@@ -140,5 +140,5 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - W7
      - A short from a 5 mA load peaks at 63 to 78 mA and stays above 25 mA for 1.6 to 3.2 us, because the limit acts through the slow X node.
      - minor
-     - Not fixed. With the sharp limit the peak is 51 to 126 mA for up to 3.5 us; the settled current is 10 to 19 mA. No row judges the peak.
+     - Not fixed. With the sharp limit the peak is 50 to 123 mA for up to 3.5 us; the settled current is 10 to 16 mA. No row judges the peak.
      - a short from a 5 mA constant-current sink, run outside the sign-off.

@@ -55,6 +55,12 @@ def sweep():
     return curves
 
 
+def netlist_kind():
+    """Say whether the noise run simulated the drawn amplifier's extraction or its schematic."""
+    cells = (RUN / "cells.spice").read_text()
+    return "extracted amplifier" if "mosilo_ea, extracted by Magic" in cells else "schematic"
+
+
 def draw(network, shorted):
     """Return ImageMagick arguments that draw the two curves on log-log axes."""
     width, height, left, right, top, bottom = 640, 400, 70, 20, 40, 50
@@ -86,7 +92,7 @@ def draw(network, shorted):
         line([(left, y(value)), (width - right, y(value))], "rgb(220,220,220)")
         text(left - 40, y(value) + 4, str(value))
     text(width / 2 - 40, height - 14, "frequency (Hz)")
-    text(12, top - 16, "output noise (nV/rtHz), 5 mA, tt, schematic")
+    text(12, top - 16, f"output noise (nV/rtHz), 5 mA, tt, {netlist_kind()}")
 
     # mark the limit at 1 MHz
     line([(x(7e5), y(LIMIT_NV)), (x(1.4e6), y(LIMIT_NV))], red, 2)

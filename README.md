@@ -24,37 +24,48 @@ The amplifier's tail and second-stage currents follow the load. A sense copy of 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mosilo.toml` on the schematic netlists (no block is drawn yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). None is from the model, which is not built yet, and none from an extracted layout. The limits are the specification's. Every transistor row is met on the schematic; the sign-off stays open for the model, the layout and the planted faults, listed in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone, which runs `signoff run signoff/mosilo.toml` and `signoff run signoff/mosilo_ea.toml`. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). None is from the model, which is not built yet. Rows marked * are the project's own; the others are the specification's. The sign-off of the regulator ends in SIGNOFF OPEN, with the model, its row and the planted faults still to build and the misses at one crossing of the specification's ranges, all listed in `signoff/pending`. The drawn amplifier's own sign-off ends in SIGNOFF PASS, with zero DRC errors and an LVS match on 34,855 um2.
 
-| Figure | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| Output after start-up, 0.1 and 5 mA (V) | 1.176 to 1.224 | 1.1999 | 1.1999 | 1.1999 to 1.2010 |
-| Start-up settling to 1% (us) | 50 or less | 18.8 | 22.3 | 14.8 |
-| Start-up peak (V) | 1.3 or less | 1.200 | 1.200 | 1.201 |
-| Output noise at 1 MHz, 5 mA (nV/rtHz) | 40 or less | 31.3 | 31.5 | 37.0 |
-| Noise drop from the RC network (dB) | 3 or more | 5.1 | | |
-| Phase margin, 0.1 to 5 mA (deg) | 45 or more | 54.5 | 54.5 | 57.0 |
-| PSRR at 100 kHz, 5 mA (dB) | 20 or more | 31.5 | 29.9 | 26.6 |
-| Line regulation (mV/V) | 1 or less | 0.089 | 0.061 | 0.853 |
-| Load regulation (mV/mA) | 0.3 or less | 0.013 | 0.011 | 0.222 |
-| Output under mismatch, 30 samples (V) | 1.176 to 1.224 | 1.189 to 1.209 | 1.190 to 1.208 | 1.189 to 1.212 |
-| Quiescent current (uA) | 60 or less | 58.4 | | |
-| Trim step (mV) | 4 to 12 | 6.5 to 9.5 | 6.5 to 9.5 | 6.5 to 9.4 |
-| Bias start-up time (us) | 20 or less | 8.7 | 9.2 | 7.8 |
-| Bias master current (uA) | 0.1 or more | 1.00 | 0.79 | 1.42 |
+| Figure | Limit | tt | ss_cold | ff_hot | Netlist, run |
+|---|---|---|---|---|---|
+| Output after start-up, 0.1 and 5 mA (V) | 1.176 to 1.224 | 1.1998 | 1.1998 | 1.1997 to 1.2000 | extracted amplifier, sign-off run |
+| Start-up settling to 1% (us) | 50 or less | 18.8 to 19.7 | 22.4 to 23.3 | 16.1 to 16.8 | extracted amplifier, sign-off run |
+| Start-up peak (V) | 1.3 or less | 1.200 | 1.200 | 1.200 | extracted amplifier, sign-off run |
+| Output noise at 1 MHz, 5 mA (nV/rtHz) | 40 or less | 29.0 | 29.0 | 32.3 | extracted amplifier, sign-off run |
+| Noise at both supply and temperature ends (nV/rtHz)* | 40 or less | 26.1 to 34.8 | 28.0 to 37.7 | 25.0 to 32.8 | extracted amplifier, sign-off run |
+| Noise drop from the RC network (dB) | 3 or more | 4.0 |  |  | extracted amplifier, sign-off run |
+| Phase margin, 0.1 to 5 mA (deg) | 45 or more | 52.4 to 67.7 | 52.4 to 66.5 | 50.8 to 64.7 | extracted amplifier, sign-off run |
+| Phase margin with no load (deg)* | 30 or more | 51.8 | 72.8 | 49.0 | extracted amplifier, sign-off run |
+| PSRR at 100 kHz, 5 mA (dB) | 20 or more | 31.5 | 29.8 | 32.2 | extracted amplifier, sign-off run |
+| Line regulation (mV/V) | 1 or less | 0.097 to 0.131 | 0.019 to 0.103 | 0.050 to 0.350 | extracted amplifier, sign-off run |
+| Load regulation (mV/mA) | 0.3 or less | 0.005 | 0.010 | 0.051 | extracted amplifier, sign-off run |
+| Output under mismatch, 30 samples (V) | 1.176 to 1.224 | 1.193 to 1.208 | 1.193 to 1.208 | 1.194 to 1.209 | extracted amplifier, sign-off run |
+| Quiescent current (uA) | 60 or less | 48.1 |  |  | extracted amplifier, sign-off run |
+| Quiescent current at every corner (uA)* | 120 or less | 48.1 | 41.7 | 108.4 | extracted amplifier, sign-off run |
+| Trim step (mV) | 4 to 12 | 6.5 to 9.5 | 6.5 to 9.5 | 6.5 to 9.4 | extracted amplifier, sign-off run |
+| Bias start-up time (us) | 20 or less | 8.9 | 9.8 | 8.1 | extracted amplifier, sign-off run |
+| Bias master current (uA) | 0.1 or more | 1.00 | 0.79 | 1.42 | extracted amplifier, sign-off run |
+| Current into a 0.2 ohm short (mA)* | 25 or less | 12.0 | 10.4 | 16.0 | extracted amplifier, sign-off run |
+| Output after a short releases (V)* | 1.3 or less | 1.200 | 1.200 | 1.200 | extracted amplifier, sign-off run |
+| Output after a dip to 1.0 or 0.8 V (V)* | 1.3 or less | 1.200 to 1.262 | 1.200 to 1.295 | 1.205 to 1.233 | extracted amplifier, sign-off run |
+| Amplifier DC gain, INN to G, 0.1 and 5 mA (dB)* | 70 or more | 75.8 to 77.6 | | | extracted amplifier alone, its sign-off run |
+
+The sign-off's row lines say "met on the schematic" for every row, because the regulator's configuration is of kind `models`. Its notes name only `mosilo_bias`, `mosilo_pass` and `mosilo_divider` as schematics, and each run's netlist holds Magic's extraction of `mosilo_ea`.
+
+Outside CI, `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` gave 1.1879 to 1.2112 V with a sample sigma of 3.9 mV (extracted amplifier). The stretch goals of 25 nV/rtHz and 30 dB of PSRR are not met: 29.0 to 32.3 nV/rtHz, and 29.8 dB at ss_cold.
 
 ![Output noise at 5 mA and tt, with the RC network and with RF shorted](doc/noise.png)
 
-The plot shows the output noise density of the schematic at 5 mA and tt, from the noise bench's tt run of `signoff run`, with RF in place and shorted. `make plots` redraws it with `scripts/plot_noise.py`.
+The plot shows the output noise density with the extracted amplifier at 5 mA and tt, swept in the noise bench's tt folder of the same run, with RF in place and shorted. `make plots` redraws it with `scripts/plot_noise.py`.
 
-The phase margin is the lowest over both probe breaks (the feedback divider and the pass gate) and over the five loads. The stretch goals of 25 nV/rtHz and 30 dB of PSRR are not met.
+Special cases that no row of the configuration judges at its corners:
 
-Special cases that no row judges:
+- At fs, 1.98 V and 110 C (`make crossings`, schematics), the pass device leaks about 66 uA with its gate at VIN, and the gate stops 30 to 40 mV short of VIN. The regulator then draws 196.9 uA with no load and sits at 1.22 V, load regulation reads 0.53 mV/mA, line regulation 1.9 to 2.9 mV/V, and start-up at 0.1 mA peaks at 1.36 V. These stand in `signoff/pending`.
+- Below about 1.3 V of input the bias cannot run, so after a dip VOUT follows VIN until the loop wakes. The dropout peak at ss_cold, 1.295 V, is that wake-up voltage, 5 mV inside its limit. A recovery ramp of 1 us instead of 10 us overshoots to 1.43 to 1.57 V at tt, ss_cold, ff_hot and ff, 1.98 V, -10 C (scratch runs of a dip deck on netlists equal to the schematics, outside the sign-off).
+- A short from a 5 mA constant-current load draws 50 to 123 mA for up to 3.5 us before the limit settles at 10 to 16 mA, because the limit acts through the second stage's output (scratch runs on netlists equal to the schematics at tt, ss_cold, ff_hot and at ff and fs, 1.98 V, 110 C with high resistors, outside the sign-off).
+- The current limit does not fold back, so a constant-current load of up to the limit starts and recovers from a short.
 
-- At ff_hot the 3 mm lvt pass device leaks more than the lightest load, so a sink that tracks its leakage loads VOUT. In a DC operating point of the schematic netlists with no load, run by hand outside the sign-off, it takes 18 uA at tt and 5.6 mA at ff_hot, and the regulator draws about 5.8 mA at ff_hot.
-- With no load at ss_cold the loop bench reads 0.5 deg at the gate break, and its reference step decays only slowly. At tt the no-load margins are 60 deg at FB and 33 deg at G.
-
-`doc/design_notes.md` gives the cause of each and what was tried.
+`doc/design_notes.md` gives the cause of each and what was tried, and `doc/design_review.rst` the review findings with the run that covers each.
 
 ## Pins
 
