@@ -95,7 +95,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - V5
      - A short of VOUT through 0.2 ohm drew 125 mA at tt and 230 mA at ff_hot, and VOUT rose to 1.91 V at release.
      - major
-     - A current limit: a 2400th of the pass device against a VBP current source at LIMIT clamps X through MCLAMP, at 10 to 19 mA with VOUT shorted. When the short releases, the limit current charges 22 pF in nanoseconds, faster than any loop; a release clamp (MRELEASE, kicked on through CRELEASE by the fast rise) takes that current until the loop has turned the pass device down.
+     - A current limit: a 2400th of the pass device against a VBP current source at LIMIT clamps X through MCLAMP, at 9 to 18 mA with VOUT shorted. When the short releases, the limit current charges 22 pF in nanoseconds, faster than any loop; a release clamp (MRELEASE, kicked on through CRELEASE by the fast rise) takes that current until the loop has turned the pass device down.
      - overload at every corner and crossing, rows ``overload_current`` and ``overload_recovery``; the README gives the figures.
    * - V6
      - At fs, 1.98 V and 110 C the tail sat 0.165 V above the mirror's diode node and line regulation read 5.0 mV/V.

@@ -320,7 +320,7 @@ C {devices/lab_pin.sym} 2320 220 0 1 {name=l107 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2320 250 0 1 {name=l108 sig_type=std_logic lab=SENSESOURCE}
 T {caps the sense current near 5 uA, so a saturated pass device cannot run the bias away} 2360 210 0 0 0.25 0.25 {}
 T {current limit} 2600 -640 0 0 0.4 0.4 {}
-T {A 2400th of the pass device compares its current with MLIMITREF at LIMIT. Above 10 to 19 mA with VOUT shorted,
+T {A 2400th of the pass device compares its current with MLIMITREF at LIMIT. Above 9 to 18 mA with VOUT shorted,
 LIMIT falls and MCLAMP lifts X, so G rises. MCLAMPSOURCE caps the clamp at the bias current, so a bias that is
 still starting cannot hold the pass device off. When a short releases, the limit current charges 22 pF in
 nanoseconds; CRELEASE then kicks MRELEASE on, which takes that current for some tens of nanoseconds until the

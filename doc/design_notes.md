@@ -109,7 +109,7 @@ A reviewer who had no part in the design ran the mended circuit at skews and pas
 
 **A resistor as the limit's reference let the clamp conduct at 5 mA (W3).** The sense current at 5 mA (3.6 uA at tt, more through DIBL at the hot, fast corners) dropped up to 0.8 V across the reference resistor, so MCLAMP conducted at full load, closed a loop around X and G, and added its mirror's noise. A VBP current source (MLIMITREF, 5 units) holds LIMIT at VIN until the sense current reaches it, so the clamp is off at 5 mA at every corner.
 
-**The foldback latched a constant-current load (W4).** With high resistors at 110 C the folded limit fell under 5 mA, and a 5 mA constant-current load held VOUT near 40 mV after a short. The foldback is gone, so the limit with VOUT shorted is 10 to 19 mA. Two ways to stop the overshoot at that current were tried:
+**The foldback latched a constant-current load (W4).** With high resistors at 110 C the folded limit fell under 5 mA, and a 5 mA constant-current load held VOUT near 40 mV after a short. The foldback is gone, so the limit with VOUT shorted is 9 to 18 mA. Two ways to stop the overshoot at that current were tried:
 
 1. A soft-start of the reference seen by the pair (330 um of res_high_po and 10 pF, with an lvt NMOS diode that pulls it toward FB when FB collapses) changed nothing. The peak comes within nanoseconds of release, before the loop acts, so it is set by the charge the limit current puts on 22 pF, not by the loop's target: 1.50 V at tt.
 2. A release clamp at VOUT: MRELEASE (60/0.15 um) with its gate coupled to VOUT through CRELEASE (0.5 pF) and held at VSS by RRELEASE (400 um of res_high_po). The nanosecond rise kicks the gate on for some tens of nanoseconds, and MRELEASE takes the limit current until the loop has turned the pass device down. A 40/0.15 um device with 0.4 pF left 1.302 V at fs, 1.98 V, 110 C; the kept size leaves 1.205 V or less at every corner and crossing. A 10 us start-up ramp lifts the gate by millivolts only, and at DC the device is off with its gate at VSS.
