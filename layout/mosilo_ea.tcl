@@ -233,6 +233,14 @@ proc tap {kind x1 y1 x2 y2} {
 proc tap_row {kind x1 x2 y} {
     tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
 }
+
+# close a PMOS row on VIN: its n-tap row, the tap's stub onto the channel and its n-well
+proc close_vin_row {x tap_y gy chan tallest} {
+    tap_row n [expr {$::row_x0 - 1.0}] $x $tap_y
+    stub [expr {$::row_x0 - 0.6}] $tap_y $chan VIN
+    lappend ::nwells [list [expr {$::row_x0 - 1.4}] [expr {$gy - [w $tallest] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
+}
+
 # a tap ring on the outline x1 y1 x2 y2 (outer edges)
 proc tap_ring {kind x1 y1 x2 y2} {
     tap $kind $x1 [expr {$y2 - 0.41}] $x2 $y2
@@ -435,9 +443,7 @@ foreach inst {M5_0 M7_0 M7_1 M5_1} name {M5 M7 M7 M5} {
     sd $inst 0 pmos1_bottom VIN
     sd $inst 1 pmos1_bottom [expr {$name eq "M5" ? "Z" : "X"}]
 }
-tap_row n [expr {$row_x0 - 1.0}] $x $tap_y
-stub [expr {$row_x0 - 0.6}] $tap_y pmos1_top VIN
-lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MTAIL] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
+close_vin_row $x $tap_y $gy pmos1_top MTAIL
 set y [expr {$next_y - 1.5}]
 
 # group: VBP copies
@@ -457,9 +463,7 @@ foreach name {MCOPYP MFOLLOWSOURCE MLIMIT MFOLLOWSOURCE MLIMIT MLIMIT MLIMIT MFO
     sd $inst 0 pmos2_bottom VIN
     sd $inst 1 pmos2_bottom [dict get $drains $name]
 }
-tap_row n [expr {$row_x0 - 1.0}] $x $tap_y
-stub [expr {$row_x0 - 0.6}] $tap_y pmos2_top VIN
-lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MFOLLOWSOURCE] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
+close_vin_row $x $tap_y $gy pmos2_top MFOLLOWSOURCE
 set y [expr {$next_y - 1.5}]
 
 # group: clamp source, limit reference, clamp and limit sense
@@ -487,9 +491,7 @@ foreach name {MCLAMPSOURCE MLIMITREF MCLAMPSOURCE MLIMITREF MLIMITREF MLIMITREF 
     sd $inst 0 pmos3_bottom $s
     sd $inst 1 pmos3_bottom $d
 }
-tap_row n [expr {$row_x0 - 1.0}] $x $tap_y
-stub [expr {$row_x0 - 0.6}] $tap_y pmos3_top VIN
-lappend nwells [list [expr {$row_x0 - 1.4}] [expr {$gy - [w MCLAMPSOURCE] - 0.4}] [expr {$x + 0.4}] [expr {$tap_y + 0.5}]]
+close_vin_row $x $tap_y $gy pmos3_top MCLAMPSOURCE
 set y [expr {$next_y - 1.5}]
 
 # group: NMOS mirror, stage 2 and local bias

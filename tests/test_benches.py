@@ -462,19 +462,6 @@ def test_overload_foldback(run_bench):
     assert run.figures.get("peak_v") == [pytest.approx(expected_v, abs=OVERLOAD_PEAK_TOLERANCE_V)]
 
 
-@pytest.mark.parametrize("case, reason, withheld", [
-    ("overload_late", "does not recover", None),
-    ("overload_latch", "does not recover", None),
-    ("overload_unsettled", "not settled before the short", "i_short_ma"),
-    ("overload_wandering", "short current not settled", "i_short_ma"),
-])
-def test_overload_fails(run_bench, case, reason, withheld):
-    run = run_bench("overload", case)
-    assert_failed(run, reason)
-    if withheld:
-        assert withheld not in run.figures
-
-
 # dropout
 DROPOUT_DIPS_V = [1.0, 0.8]
 DROPOUT_FALLS = 2
@@ -501,12 +488,16 @@ def test_dropout_slope(run_bench):
     assert run.figures.get("peak_v") == [pytest.approx(value, abs=1e-4) for value in expected]
 
 
-@pytest.mark.parametrize("case, reason, withheld", [
-    ("dropout_stuck", "does not recover", None),
-    ("dropout_unsettled", "not settled before the dip", "peak_v"),
+@pytest.mark.parametrize("bench, case, reason, withheld", [
+    ("overload", "overload_late", "does not recover", None),
+    ("overload", "overload_latch", "does not recover", None),
+    ("overload", "overload_unsettled", "not settled before the short", "i_short_ma"),
+    ("overload", "overload_wandering", "short current not settled", "i_short_ma"),
+    ("dropout", "dropout_stuck", "does not recover", None),
+    ("dropout", "dropout_unsettled", "not settled before the dip", "peak_v"),
 ])
-def test_dropout_fails(run_bench, case, reason, withheld):
-    run = run_bench("dropout", case)
+def test_recovery_bench_fails(run_bench, bench, case, reason, withheld):
+    run = run_bench(bench, case)
     assert_failed(run, reason)
     if withheld:
         assert withheld not in run.figures
