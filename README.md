@@ -2,7 +2,7 @@
 
 mosilo is a capacitor-less, low-noise LDO regulator on SKY130 that supplies the LC oscillator of a clock PLL. It makes 1.2 V from a 1.62 to 1.98 V input for loads of 0.1 to 5 mA beside 22 pF of on-chip MIM capacitance. A PMOS pass device is driven by a three-stage error amplifier with nested Miller compensation. The current source of the amplifier's second stage (M8) takes its bias through a resistor (RF) and the first stage's signal through a capacitor (CF), so the bias line's noise is low-pass filtered and the second stage pushes and pulls above the RC corner.
 
-The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at a small fraction of its currents at 5 mA, and the pass device's gm stays ahead of the first two stages, as nested Miller compensation needs. A res_high_po minimum load of about 25 uA fixes the pass current with no load, and a sink that tracks the pass device's leakage takes over at hot, fast corners. A current limit compares a 2400th of the pass current with a current from the bias and lifts the second stage's output above 9 to 18 mA. When a short releases, that current charges the 22 pF load in nanoseconds, faster than any loop, so a release clamp at VOUT, kicked on through a small capacitor by the fast rise, takes it until the loop has turned the pass device down.
+The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at a small fraction of its currents at 5 mA, and the pass device's gm stays ahead of the first two stages, as nested Miller compensation needs. A res_high_po minimum load of about 25 uA fixes the pass current with no load, and a sink that tracks the pass device's leakage takes over at hot, fast corners. A current limit compares a 2400th of the pass current with a current from the bias and lifts the second stage's output once the pass current passes 9 to 18 mA, depending on the corner. When a short releases, that current charges the 22 pF load in nanoseconds, faster than any loop, so a release clamp at VOUT, kicked on through a small capacitor by the fast rise, takes it until the loop has turned the pass device down.
 
 ```
  VREF (0.6 V, 1 kohm)                                          VIN
@@ -131,5 +131,5 @@ The loop bench reads three margins at each load. Each break's margin is read fro
 
 ## Documents
 
-- `doc/design_review.rst`: the review of the plan, with the run that covers each finding.
+- `doc/design_review.rst`: the reviews of the plan, of the first circuit and of the mended circuit, with the run that covers each finding.
 - `doc/design_notes.md`: the design failures met while building, with their causes and fixes, and the runs at the crossings.

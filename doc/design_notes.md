@@ -33,7 +33,7 @@ The cost, from DC operating points of the schematic netlists with no load, run b
 4. A diode-connected fiftieth of the pass array (MDIODE in `mosilo_pass`) adds a fiftieth of the load current to the follower, so the follower's fixed current could fall from 24 to 16 uA. A minimum load of 45 uA then settled with 31 deg at the gate break, but the input current was 94 uA. Lowering the stage-2 zero gm2/Cm2 instead (Cm2 of 60 to 70 um, or M8 at 2 uA) raised the no-load gate-break margin to 22 to 50 deg, but the noise at 1 MHz rose to 44 to 56 nV/rtHz through the outer loop's smaller margin. With a 12 uA follower and a 20 uA minimum load the gate-break margin was only 4 deg; the iq bench settled, and a second transient of the same netlist with other saved vectors ran a 0.2 V cycle.
 5. A bias that follows the load (below). The tail and the stage-2 current drop to a quarter of their 5 mA values with no load, so the unity-gain frequency falls with gm_pass. The no-load margin at tt is 60 deg at FB and 33 deg at G, the step decays, and the input current is 58.4 uA.
 
-**The load-following bias latched at full load (fixed).** MSENSE, a 750th of the pass device with its gate on G, adds the load current to the local bias lines VBNA (M8 through RF) and VBPA (the tail). The first cut sat at VOUT = 1.78 V: a low G raises the sense current, M8 pulls X down harder, and G falls further. Two changes break the loop. M6 is now a 3/4 copy of M3 with its own degeneration R6, so the stage-2 current it sets follows the tail exactly as M8 follows VBNA. MLIMIT in series with MSENSE caps the sense current near 4 uA, so a pass device in full conduction cannot run the bias away. A DC operating point started from the latched state (VOUT 1.78 V, G 0.88 V, 5 mA) now converges to 1.2 V at all three corners; this was a hand run, not a bench of the configuration.
+**The load-following bias latched at full load (fixed).** MSENSE, a sense copy of the pass device with its gate on the pass gate (the amplifier's PASS_GATE port in the mended circuit), adds the load current to the local bias lines VBNA (M8 through RF) and VBPA (the tail). The first cut sat at VOUT = 1.78 V: a low G raises the sense current, M8 pulls X down harder, and G falls further. Two changes break the loop. M6 is now a 3/4 copy of M3 with its own degeneration R6, so the stage-2 current it sets follows the tail exactly as M8 follows VBNA. MLIMIT in series with MSENSE caps the sense current near 4 uA, so a pass device in full conduction cannot run the bias away. A DC operating point started from the latched state (VOUT 1.78 V, G 0.88 V, 5 mA) now converges to 1.2 V at all three corners; this was a hand run, not a bench of the configuration.
 
 **A larger tail reversed stage 1 at ff_hot again (fixed).** With about 27 uA in the tail at ff_hot, the 8/4 um mirror and its 11 kohm degeneration lifted the diode node to 0.91 V against a tail of 1.04 V. The output sat above 1.2 V at 5 mA, with 118 nV/rtHz and 3 dB of PSRR. The mirror is now 16/4 um with about 5.5 kohm (M6 12/4 um with about 7.3 kohm), and M5/M7 are 8/2 um so that X can rise close to VIN.
 
