@@ -5,7 +5,9 @@ The plan was reviewed before design work by hand calculation, and a second revie
 The first circuit on transistors was then reviewed by running its benches at the corners and at crossings of the
 specification's ranges (V1 to V7), and the mended circuit was given to a reviewer who had no part in it (W rows).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it.
-Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netlists.
+A run named here is a bench of ``signoff/mosilo.toml``: "the final CI run" simulates the extracted amplifier with the other blocks
+as schematics, "the crossings" are ``make crossings`` on the schematics, and a scratch run says so.
+The failing cases quote the run that found them, on the circuit of that time.
 "Open" means that the run shows the fault today and the row stands in ``signoff/pending``.
 
 .. list-table::
@@ -21,17 +23,17 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - At 1.62 V, -10 C and 5 mA, standard pfet_01v8 devices need so much gate drive that X falls below ground, and a standard pair at 0.6 V common mode puts its tail above VIN.
      - blocker
      - The input pair, the follower (own n-well at its source), the stage-2 mirror M5/M7 and the pass device are pfet_01v8_lvt.
-     - startup, line and load at ss_cold, 0.1 and 5 mA: met (1.1999 V, 0.061 mV/V, 0.011 mV/mA).
+     - startup, line and load at ss_cold, 0.1 and 5 mA, in the final CI run: 1.1998 V, 0.103 mV/V, 0.010 mV/mA; sf, 1.62 V, -10 C in the crossings (W1).
    * - R2
      - Returning Cm1 through the first stage's mirror puts a pole near the unity-gain frequency, and the closed loop has right-half-plane poles at 0.1 and 5 mA.
      - blocker
      - Stage 2 does not invert: M6 drives the PMOS mirror M5/M7 into X, M8 sinks at X, and Cm1 runs from VOUT to Y. FB drives the pair device on the mirror's diode side.
-     - loop at 0.1, 0.3, 1, 3 and 5 mA at every corner: lowest 54.5 deg at tt, 54.5 deg at ss_cold, 57.0 deg at ff_hot.
+     - loop at 0.1, 0.3, 1, 3 and 5 mA at every corner, extracted, in the final CI run: lowest 52.4 deg at tt, 52.4 at ss_cold, 50.8 at ff_hot.
    * - R3
      - With only the divider's 1 uA the pass device's gm is below gm1 + gm2, so the regulator cannot settle with no load.
      - blocker
-     - The tail and the stage-2 current follow the load through a sense copy of the pass device, so with no load the unity-gain frequency falls with the pass device's gm. A res_high_po minimum load of about 7 uA and the leakage sink (18 uA at tt) keep about 30 uA in the pass device.
-     - iq at tt: settles, 58.4 uA. loop at no load, printed and not judged: tt 60 deg at FB and 33 deg at G; ss_cold 0.5 deg at G with a slowly decaying step; no row judges this, and the design notes describe it.
+     - The tail and the stage-2 current follow the load through a sense copy of the pass device, so with no load the unity-gain frequency falls with the pass device's gm. A res_high_po minimum load of about 25 uA keeps the pass device's gm ahead with no load (V1).
+     - iq at every corner settles; row ``phase_margin_noload`` since V1: 51.8, 72.8 and 49.0 deg at tt, ss_cold and ff_hot, extracted, in the final CI run.
    * - R4
      - A Tian probe opens only the outer loop, so a regulator whose inner loops have right-half-plane poles can still read a large margin.
      - major
@@ -41,17 +43,17 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - lvt pair mismatch with 20 um^2 devices gives an output sigma of about 7 mV, so one of 30 samples often leaves 1.2 V +- 24 mV.
      - major
      - The pair is 50/2 um (100 um^2 each).
-     - accuracy, 30 samples at every corner, 0.1 and 5 mA: 1.189 to 1.212 V over all three corners.
+     - accuracy, 30 samples at every corner, 0.1 and 5 mA, extracted, in the final CI run: 1.193 to 1.209 V over the three corners; 200 samples at tt outside CI: 1.1879 to 1.2112 V.
    * - R6
      - A 10 pF bypass capacitor makes R1 Cbp 7.5 us at ss_cold, which pushes start-up settling past 50 us.
      - major
      - Cbp is 49 x 49 um (4.8 pF), so R1 Cbp is 3.5 us at ss_cold.
-     - startup at every corner, 0.1 and 5 mA, trim 0000: 18.8 us at tt, 22.3 us at ss_cold, 14.8 us at ff_hot.
+     - startup at every corner, 0.1 and 5 mA, trim 0000, in the final CI run: 19.7 us at tt, 23.3 us at ss_cold, 16.8 us at ff_hot.
    * - R7
      - A 10 MHz follower pole against an 8 pF pass gate needs more gm than 16 uA gives.
      - major
-     - The follower pole is carried in the margin. The follower takes a fixed 16 uA plus a fiftieth of the load current from a diode-connected slice of the pass array, 102 uA at 5 mA and tt in a DC operating point of the schematic run by hand.
-     - loop at 5 mA at every corner; the gate break at tt crosses at 112 MHz with 59.9 deg.
+     - The follower pole is carried in the margin. The follower takes a fixed 16 uA plus a 120th of the load current from a diode-connected slice of the pass array.
+     - loop at 5 mA at every corner, extracted, in the final CI run: 50.8 deg or more.
    * - R8
      - An ideal current sink drives VOUT below ground during start-up, and an NMOS sink changes its current with the corner.
      - minor
@@ -60,8 +62,8 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
    * - R9
      - Thermal noise rises by 2 to 2.7 dB at 110 C, which leaves little room under 40 nV/rtHz at ff_hot.
      - minor
-     - The tail and the stage-2 current rise with the load, to 19 uA and 7 uA at 5 mA and tt in a DC operating point of the schematic run by hand, which lowers the amplifier's noise where the row judges it.
-     - noise at every corner: 31.3 nV/rtHz at tt, 31.5 at ss_cold, 37.0 at ff_hot on the schematic.
+     - The tail and the stage-2 current rise with the load, which lowers the amplifier's noise where the row judges it.
+     - noise at every corner, extracted, in the final CI run: 29.0 nV/rtHz at tt, 29.0 at ss_cold, 32.3 at ff_hot.
    * - R10
      - Steps of 8 kohm in the lower leg give 6.6 to 9.6 mV and a range of about -58 to +62 mV.
      - minor
@@ -71,7 +73,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - At ff_hot and 5 mA the loop through Cm2 crosses near 40 MHz with little margin, while the FB probe still reads over 45 deg, so the regulator could ring at tens of MHz and pass.
      - major
      - ``mosilo_core`` brings the pass gate out as G_AMP and G_PASS, the loop bench breaks it as a second probe, and pm_deg is the lowest margin at FB or G over all loads.
-     - loop at every corner: the gate break reads 58.2 to 60.9 deg at tt over the five loads (10 to 112 MHz crossovers); the lowest margin at every corner is now at FB.
+     - loop at every corner and load; since V4 ``pm_deg`` is also no higher than the step margin. The README gives the figures.
    * - V1
      - With no load at ss_cold the pass device carried a few microamps, the gate break read 0.5 deg and a 10 mV reference step rang from 14 to 3.5 mV over 10 us.
      - major
@@ -86,7 +88,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - At ss, 1.62 V and 110 C the noise bench read 40.4 nV/rtHz against 40.
      - major
      - The cap on the sense current rose from 4 to 5 units, so the tail and the second stage carry more current at 5 mA, and the lvt mirror leaves the room for it.
-     - noise at both supply and temperature ends of every corner, row ``noise_1m_crossings``: 24.6 to 36.7 nV/rtHz.
+     - noise at both supply and temperature ends of every corner, row ``noise_1m_crossings``, extracted, in the final CI run: 25.0 to 37.7 nV/rtHz.
    * - V4
      - The loop bench read the gate break modulo 360 deg, its step check passed a ring falling four times in 10 us, and MSENSE's gate stayed on the driving side of the gate break.
      - major
@@ -101,7 +103,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - At fs, 1.98 V and 110 C the tail sat 0.165 V above the mirror's diode node and line regulation read 5.0 mV/V.
      - major
      - The stage 1 mirror and M6 are nfet_01v8_lvt, which lowers the diode node by about 0.11 V.
-     - DC operating points of the schematic, run outside the sign-off: the tail is 0.253 V above the diode node at fs, 1.98 V, 110 C and 5 mA, and 0.265 V or more elsewhere; load at the crossings in the design notes.
+     - DC operating points of scratch netlists equal to the final schematics, in the sign-off's ngspice mode: the tail is 0.257 V above the diode node at fs, 1.98 V, 110 C and 5 mA, the lowest of ten corners and crossings; load at the crossings in the design notes.
    * - V7
      - With VIN dipping to 0.8 V for 28 us and ramping back in 10 us, VOUT peaked at 1.395 V at tt and 1.319 V at ss_cold.
      - major
@@ -121,7 +123,7 @@ Every run named here is a bench of ``signoff/mosilo.toml`` on the schematic netl
      - The current limit's clamp conducted at 5 mA at the hot crossings with high resistors, closing a local loop around X and G and adding the limit mirror's noise: 44.5 nV/rtHz.
      - major
      - The limit's reference is a VBP current source (MLIMITREF), so LIMIT stays at VIN until the sense current reaches it, in place of a resistor whose drop grew with the load.
-     - noise and load at ff and fs, 1.98 V, 110 C with high resistors in the crossings run.
+     - scratch runs of netlists equal to the final schematics at ff and fs, 1.98 V, 110 C with high resistors: noise 39.1 and 39.8 nV/rtHz, load 0.052 mV/mA at ff.
    * - W4
      - The foldback took the limit under 5 mA at hot crossings with high resistors, so a constant-current load latched VOUT near 40 mV after a short.
      - major

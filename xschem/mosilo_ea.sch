@@ -170,7 +170,7 @@ C {devices/lab_pin.sym} 1080 -560 0 0 {name=l48 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1120 -590 0 1 {name=l49 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 -560 0 1 {name=l50 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 -530 0 1 {name=l51 sig_type=std_logic lab=G}
-T {16 uA sets the follower pole at light load; the pass cell adds a fiftieth of the load current} 1160 -570 0 0 0.25 0.25 {}
+T {16 uA sets the follower pole at light load; the pass cell adds a 120th of the load current} 1160 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -380 0 0 {name=M9
 W=600
 L=1

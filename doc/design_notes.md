@@ -23,7 +23,7 @@ Each note is a design failure met while building the first circuit, with its cau
 3. Back at L = 0.35 um, a fixed minimum load that covers 580 uA would break the quiescent limit by ten times.
 4. A load that tracks the leakage: MREPLICA, a tenth of the pass array held off, feeds an NMOS mirror (MLEAKDIODE, MLEAKSINK) that sinks from VOUT. With 12 copies G still stopped 48 mV below VIN at ff_hot and line regulation read 134 mV/V; 36 copies met line; 48 copies met line and load. With the load-following bias below, 72 copies are needed (line 0.85 mV/V, load 0.22 mV/mA at ff_hot).
 
-The cost, from DC operating points of the schematic netlists with no load, run by hand outside the sign-off: the sink took 18 uA at tt and 5.6 mA at ff_hot, so the regulator drew about 5.8 mA at ff_hot. The mended circuit below fixes this at the pass device.
+The cost, from DC operating points of the schematic netlists with no load, run outside the sign-off: the sink took 18 uA at tt and 5.6 mA at ff_hot, so the regulator drew about 5.8 mA at ff_hot. The mended circuit below fixes this at the pass device.
 
 **No-load limit cycle (fixed at tt).** With no load the output swung by about 0.3 V. When the pass device turns off, the inner loop through Cm2 keeps running and pumps about 15 uA into VOUT, so the output climbs before the loop recovers. With little pass current, gm_pass/CL falls to the stage-2 zero gm2/Cm2, and the loop at the gate break becomes two integrators. Attempts in `signoff sim iq` and `loop` at tt:
 
