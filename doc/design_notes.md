@@ -78,6 +78,16 @@ The noise bench must short RF across its own two nets. After RF moved to VBNA th
 
 **The accuracy check counted the start of the run.** Three of 90 samples failed a 1 mV settling check over the whole 20 us, because the output moves by about 1 mV as Cbp settles from the operating point. The check now covers the 5 us measurement window, with a bound of 0.1 mV.
 
+## Layout
+
+**The estimated wire loads broke LVS.** The schematic's parax capacitors (CWIRE1 to CWIRE7) are ideal elements, which `signoff` refuses in LVS. Once the amplifier was drawn, its extraction carries the wiring, so they are gone from the schematic.
+
+**The follower broke the latch-up rule.** M9's far end lay more than 15 um from a substrate tap (LU.2). Taps on both sides of its row fixed it, and when the leakage-sink row below shrank, its substrate tap was run under the whole row above, or M6 broke the same rule.
+
+**A multi-finger device at L 0.15 um cannot be wired out.** The kit's generator puts the gate contacts on both sides of such a device, which blocks the source and drain. MRELEASE is four one-finger units of 15/0.15 um, which LVS merges.
+
+**The MIM generator stops at 30 um a side.** CM1 (60 um) and CM2 (46 um) are drawn with the generator's limit raised in the script; both DRC decks pass. Magic's extraction adds the metal3 to metal4 overlap beside each MIM, about 4% on top of CM1 and CM2 (310 and 185 fF), which the extracted runs include.
+
 ## Mended circuit
 
 Each note below is a failure met while mending the first circuit, with figures from a scratch copy of the netlists run through the kit's corner models, unless `signoff sim` or `signoff run` is named. Sizes in the scratch copy and the schematics were compared device by device before the sign-off runs.
