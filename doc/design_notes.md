@@ -149,3 +149,9 @@ Cost of the compensating elements with no load, from DC operating points of scra
 Start-up settled in 16 to 23 us; the peak was 1.200 V or less except at fs, 1.98 V, 110 C (1.357 V at 0.1 mA). The bias started in 7.9 to 9.3 us and the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.4 to 2.8 dB at two crossings is recorded here. Line regulation is not in that run, because its bench sweeps the supply itself. Scratch runs of the line bench on netlists equal to the final schematics, in the sign-off's ngspice mode, gave 1.88, 2.38 and 2.93 mV/V at fs, 1.98 V, 110 C with low, nominal and high passives, against 1 mV/V, and 0.80 mV/V or less at the other crossings and at sf, 1.62 V, -10 C. The misses at fs, 1.98 V, 110 C are W2 of the review. Each stands in `signoff/pending` with its figure.
 
 **Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (extracted amplifier, other blocks schematic, outside CI) gave 1.1879 to 1.2112 V over 200 samples at 0.1 and 5 mA, with a sample sigma of 3.9 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
+
+## Model
+
+**The first model read twice the transistor noise.** The amplifier's deck held the mirror diode (DIODE1) beside Y so that the mirror's pole is a node of the equations. Its noise runs then gave the tail's noise twice, once into Y and once into the diode, and the model summed the two as uncorrelated, where the free mirror cancels them. The model read 60.2 nV/rtHz at 1 MHz against 29.0 from transistor .noise at tt, and 812 against 188 nV/rtHz at 1 kHz. The deck now holds the diode through a noiseless resistor that it opens for the noise runs, so Y's noise current carries the whole first stage with the cancellation, and the diode injects none. The model then read 28.55 against 29.00 nV/rtHz (`signoff sim signoff/mosilo.toml model --corner tt`, extracted amplifier).
+
+The model keeps one more approximation of this kind: RF's noise enters at GATE8 and, with the opposite sign, at VBNA, and the two are summed as powers. VBNA is a diode node, so its share is about 4% of RF's at 1 MHz.
