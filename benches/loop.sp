@@ -24,6 +24,8 @@ xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let pm_lowest = 1000
 
 * analysis
@@ -66,6 +68,13 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
     let gain = -1/(1 - 1/(2*product - {$voltage_plot}.v_voltage - i_current))
     let gain_db = db(gain)
     let phase = 180/pi*cph(gain)
+
+    * write the loop gain at 0.1 and 5 mA for the datasheet plot
+    * strcmp sets its flag to 0 when the strings are equal, so this writes the FB break only.
+    strcmp other_break $break "fb"
+    if ($other_break = 0) & (($load eq 0.1m) | ($load eq 5m))
+      wrdata loop_gain_{$load}.txt gain_db phase
+    end
 
     * find the lowest margin over every unity crossing
     * The gate break leaves VOUT-Cm1-Y-X-Cm2 closed, so the loop opened there can have right-half-plane

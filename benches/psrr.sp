@@ -16,6 +16,8 @@ xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * check the operating point
 op
@@ -36,5 +38,8 @@ if psrr_100k_db < 0
 end
 let psrr_1m_db = -1
 meas ac psrr_1m_db find rejection_db at=1meg
+
+* write the sweep for the datasheet plot
+wrdata psrr.txt rejection_db
 .endc
 .end

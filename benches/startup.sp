@@ -16,6 +16,8 @@ xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 .control
 set num_threads=1
 save vout
+set wr_singlescale
+set wr_vecnames
 
 * analysis
 foreach load 12k 240
@@ -44,6 +46,9 @@ foreach load 12k 240
   echo "settle_us = $&settle_us"
   echo "peak_v = $&peak_v"
   echo "load_ma = $&load_ma"
+
+  * write the ramp for the datasheet plot
+  wrdata startup_{$load}.txt v(vout)
   destroy all
 end
 .endc
