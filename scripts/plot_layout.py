@@ -2,9 +2,10 @@
 """Layout plot: the drawn error amplifier mosilo_ea.
 
 Reads build/layout/mosilo_ea.gds, which `make layout` writes, shows every level with the kit's
-KLayout layer colours, and writes doc/layout.png. Run it with the Python that has KLayout's
-module ($PYTHON_EXE).
+KLayout layer colours, and writes doc/layout.png, or the file given with --output. Run it with the
+Python that has KLayout's module ($PYTHON_EXE).
 """
+import argparse
 import os
 import pathlib
 import sys
@@ -21,6 +22,10 @@ MAX_BYTES = 300_000
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--output", type=pathlib.Path, default=OUTPUT, help="the PNG file (default doc/layout.png)")
+    output = parser.parse_args().output.resolve()
+
     # check the inputs
     for path, hint in ((GDS, "run make layout first"), (LAYERS, "set PDK_ROOT to the kit")):
         if not path.is_file():
@@ -43,14 +48,15 @@ def main():
     box = top.dbbox()
     height_px = round(WIDTH_PX * box.height() / box.width())
     view.zoom_box(box.enlarged(db.DVector(2.0, 2.0)))
-    OUTPUT.parent.mkdir(exist_ok=True)
-    view.save_image(str(OUTPUT), WIDTH_PX, height_px)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image(str(output), WIDTH_PX, height_px)
 
     # check the result
-    size = OUTPUT.stat().st_size
+    size = output.stat().st_size
     if size > MAX_BYTES:
-        sys.exit(f"plot_layout: {OUTPUT} is {size} bytes, over {MAX_BYTES}")
-    print(f"plot_layout: wrote {OUTPUT.relative_to(ROOT)}, {WIDTH_PX} x {height_px} px, "
+        sys.exit(f"plot_layout: {output} is {size} bytes, over {MAX_BYTES}")
+    shown = output.relative_to(ROOT) if output.is_relative_to(ROOT) else output
+    print(f"plot_layout: wrote {shown}, {WIDTH_PX} x {height_px} px, "
           f"{box.width():.1f} x {box.height():.1f} um, {size // 1000} kB")
 
 
