@@ -53,10 +53,9 @@ signoff: netlists layout
 crossings: netlists
 	signoff sim sweeps/crossings.toml startup bias_start trim loop noise psrr load iq overload dropout -j 3 --out build/signoff/crossings
 
-# draw the noise plot from the sign-off's noise run at tt, and the layout plot
-plots: signoff
-	$(PYTHON) scripts/plot_noise.py
-	$(PYTHON_EXE) scripts/plot_layout.py
+# draw the datasheet plots into doc/ from the last sign-off run at tt; the layout plot needs $(PYTHON_EXE)
+plots: layout
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) scripts/plot_datasheet.py
 
 # test the benches' own measurements
 unit:
