@@ -56,7 +56,7 @@ Outside CI, `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200`
 
 ![Output noise at 5 mA and tt, with the RC network and with RF shorted](doc/noise.png)
 
-The plot shows the output noise density with the extracted amplifier at 5 mA and tt, swept in the noise bench's tt folder of the same run, with RF in place and shorted. `make plots` redraws it with `scripts/plot_noise.py`.
+The plot shows the output noise density with the extracted amplifier at 5 mA and tt, swept in the noise bench's tt folder of the same run, with RF in place and shorted. `make plots` redraws it with the other plots of the datasheet; see Plots below.
 
 Special cases that no row of the configuration judges at its corners:
 
@@ -91,7 +91,7 @@ Run the tests, which check the benches' own measurements and then run the whole 
 
     make test
 
-`make test` needs pytest and numpy for `/usr/bin/python3`. `.ci/run` installs Debian's `python3-pytest` and `python3-numpy` when they are missing.
+`make test` needs pytest and numpy for `/usr/bin/python3`, and `make plots` needs matplotlib. `.ci/run` installs Debian's `python3-pytest`, `python3-numpy` and `python3-matplotlib` when they are missing, and after the tests draws the plots into `build/plots`.
 
 The leaf cells are the xschem schematics in `xschem/` (`mosilo_bias`, `mosilo_ea`, `mosilo_pass`, `mosilo_divider`). `make` writes their netlists to `build/xschem/`. The two levels above them are hand-written in `spice/mosilo.spice`. `mosilo_core` brings out the feedback net (FB_DIV, FB_AMP) and the pass gate (G_AMP, G_PASS) as pairs of ports, so that the loop bench can break both. `mosilo` joins each pair. The amplifier's PASS_GATE port, the gate of its sense devices, joins G_PASS, so the gate break opens the load-following and current-limit loops too.
 
@@ -128,6 +128,33 @@ Each bench in `benches/` is a plain ngspice deck that feeds VIN from `{vdd}` and
 Transient benches load VOUT with a resistor, which carries no current at 0 V. Small-signal benches use a sink of 5 mA times tanh(VOUT/50 mV), a plain DC sink at 1.2 V that cannot pull VOUT below ground, as no real load can, so the operating point cannot settle there.
 
 The loop bench reads three margins at each load. Each break's margin is read from the loop gain's phase unwrapped from 10 Hz, so a loop past the critical point reads negative. The step margin is the damping of the ring that follows the VREF step, read from the slope of FB and turned into the margin of a second-order loop. The gate break leaves the loop VOUT, Cm1, Y, X, Cm2 closed, so its phase can rise from DC and read above 180 deg; the step judges that loop. `pm_deg` and `pm_noload_deg` are the lowest of the three.
+
+The startup, loop and psrr benches also leave their curves in their run folders for the plots, written by ngspice's `wrdata` with a header of vector names.
+
+## Plots
+
+`make plots` runs `scripts/plot_datasheet.py`, which reads the last sign-off run in `build/signoff/mosilo/` and writes six PNG files of 640 x 400 px to `doc/` (the layout 1000 px wide). Every plot is at tt, and its title names the corner and the netlist that its runs simulated. Give `--run` for another run folder, `--output` for another folder of plots and `--corner` for another corner.
+
+| Plot | Shows | Read from, in `build/signoff/mosilo/spec/` |
+|---|---|---|
+| `doc/noise.png` | output noise at 5 mA from 1 kHz to 10 MHz, transistors, model and RF shorted, with the 40 nV/rtHz limit | `model/tt/noise.csv`; `noise/tt/run.sp`, swept again with RF shorted |
+| `doc/psrr.png` | supply rejection at 5 mA, transistors and model, with the 20 dB limit at 100 kHz | `psrr/tt/psrr.txt`, `model/tt/supply.csv` |
+| `doc/loop.png` | loop gain and phase broken at FB, at 0.1 and 5 mA, transistors and model | `loop/tt/loop_gain_0.1m.txt`, `loop/tt/loop_gain_5m.txt`, `model/tt/loop.csv` |
+| `doc/startup.png` | VOUT during the 10 us input ramp at 0.1 and 5 mA | `startup/tt/startup_12k.txt`, `startup/tt/startup_240.txt` |
+| `doc/trim.png` | VOUT against trim code | the lines `code N vout_v V` of `trim/tt/run.log` |
+| `doc/layout.png` | the drawn amplifier | `build/layout/mosilo_ea.gds`, through `scripts/plot_layout.py` with `$PYTHON_EXE` |
+
+From the model bench's run folder the script reads these comma-separated files, each with one header line:
+
+| File | Columns | Span |
+|---|---|---|
+| `noise.csv` | frequency_hz, transistor_nv_per_rthz, model_nv_per_rthz | 1 kHz to 10 MHz |
+| `supply.csv` | frequency_hz, transistor_psrr_db, model_psrr_db | 1 kHz to 10 MHz |
+| `loop.csv` | frequency_hz, gain_db_100u, phase_deg_100u, gain_db_5m, phase_deg_5m | 10 Hz to 1 GHz |
+
+The loop's phase is unwrapped and read as in the loop bench: the phase margin is 180 deg plus the phase at unity gain.
+
+The script reads and checks every file before it draws. A missing file, a header other than the expected columns, a field that is not a finite number, or a sweep that does not cover its span stops it with a message and a non-zero exit, and no plot is written.
 
 ## Documents
 
