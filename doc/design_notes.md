@@ -72,7 +72,7 @@ The noise bench must short RF across its own two nets. After RF moved to VBNA th
 
 **The loop bench could call an unstable loop stable (fixed).** The gate break leaves the loop VOUT, Cm1, Y, X, Cm2 closed, so the loop it opens can have right-half-plane poles and its phase can rise from DC. The bench now unwraps the phase from 10 Hz, so a plain loop with a negative margin reads negative, and it adds a step margin: the damping of the reference step's ring, read from the slope of FB, turned into the margin of a second-order loop. `pm_deg` is the lowest of the feedback break, the gate break and the step. A gate break whose phase rises from DC prints values above 180 deg, which the step then overrides. A stand-in whose breaks both look healthy while its closed loop grows reads -50.4 deg.
 
-**ImageMagick's SVG renderer dropped colours and paths.** The first noise plot, written as SVG and converted by `magick`, came out with black grid lines and no curves. `scripts/plot_noise.py` now draws with ImageMagick's own primitives.
+**ImageMagick's SVG renderer dropped colours and paths.** The first noise plot, written as SVG and converted by `magick`, came out with black grid lines and no curves. The noise plot was then drawn with ImageMagick's own primitives, and `scripts/plot_datasheet.py` now draws every plot with matplotlib.
 
 **Scratch runs without the sign-off's ngspice mode read low.** The scratch copies used while designing ran ngspice without its hsa compatibility mode, which `signoff` selects, and read 3.5 uA less no-load current at tt and 14 uA less at ff_hot than `signoff sim` on the same netlist; the sink was sized on them and then broke the 120 uA row by 1.4 uA. Every figure in the documents is from `signoff run` or `signoff sim`; the scratch figures in these notes are marked as such and compare designs only.
 
