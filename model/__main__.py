@@ -16,6 +16,7 @@ from model import loop, network, noise, parameters, simulate, supply
 LOADS = {"100u": 100e-6, "5m": 5e-3}
 ONE_MEGAHERTZ = int(numpy.argmin(abs(simulate.FREQUENCY - 1e6)))
 HUNDRED_KILOHERTZ = int(numpy.argmin(abs(simulate.FREQUENCY - 1e5)))
+LOOP_KILOHERTZ = int(numpy.argmin(abs(loop.FREQUENCY - 1e3)))
 
 
 def environment():
@@ -54,7 +55,7 @@ def main():
         margin, crossing = loop.phase_margin(loop.FREQUENCY, gain)
         figures[f"pm_model_{name}_deg"] = margin
         figures[f"unity_model_{name}_mhz"] = crossing / 1e6
-        figures[f"loop_gain_1k_model_{name}_db"] = 20 * numpy.log10(abs(gain[0]))
+        figures[f"loop_gain_1k_model_{name}_db"] = 20 * numpy.log10(abs(gain[LOOP_KILOHERTZ]))
         loop_columns += [20 * numpy.log10(abs(gain)), numpy.degrees(numpy.unwrap(numpy.angle(gain)))]
         poles = network.poles(regulator)
         print(f"model: {name}: closed-loop poles (kHz): "

@@ -3,8 +3,8 @@ import numpy
 
 from model import network as nodal
 
-# a finer sweep than the block simulations, since the lumped equations hold at any frequency
-FREQUENCY = 1e3 * 10 ** (numpy.arange(301) / 60)
+# the loop bench's span, 10 Hz to 1 GHz, since the lumped equations can be evaluated anywhere
+FREQUENCY = 10 * 10 ** (numpy.arange(321) / 40)
 
 
 def loop_gain(network, frequency=FREQUENCY):
