@@ -58,6 +58,10 @@ def build(p):
     network.coupling("y", "diode1", p.gm_mirror)
     network.shunt("y", p.g_y, p.c_y)
 
+    # Y's pull on the tail through M2's output conductance, returned by M1 into the diode, which
+    # raises stage 1's output resistance well above g_y alone
+    network.coupling("diode1", "y", -p.g_return)
+
     # stage 1 tail from the local bias line, split between the two sides
     network.coupling("y", "vbna", -p.gm_tail / 2)
     network.coupling("diode1", "vbna", -p.gm_tail / 2)

@@ -1,7 +1,7 @@
 """Small-signal parameters from the block simulations
 
 Every parameter is one entry of a block's measured admittance, split into a conductance (its real
-part at 1 kHz) and a capacitance (its imaginary part at 1 MHz over omega). Capacitances between
+part at 10 Hz) and a capacitance (its imaginary part at 1 MHz over omega). Capacitances between
 held nodes are taken out of each node's own capacitance, so the equations in network.py add them
 back as branches. The pass device's gate-drain terms are transcapacitances, unequal in the two
 directions, so they stay in the nodes' own capacitances and appear only between the nodes.
@@ -14,8 +14,8 @@ import numpy
 from model import simulate
 
 LOW = 0
-REFERENCE = int(numpy.argmin(abs(simulate.FREQUENCY - 1e6)))
-OMEGA = 2 * math.pi * simulate.FREQUENCY[REFERENCE]
+REFERENCE = int(numpy.argmin(abs(simulate.ADMITTANCE_FREQUENCY - 1e6)))
+OMEGA = 2 * math.pi * simulate.ADMITTANCE_FREQUENCY[REFERENCE]
 
 # nodes that the supply reaches
 SUPPLY_NODES = ["fb", "y", "diode1", "z", "gate8", "vbna", "x", "g", "vout", "vbp"]
@@ -35,6 +35,7 @@ class Parameters:
     c_diode: float
     g_y: float
     c_y: float
+    g_return: float
     gm_tail: float
     # stage 2: M6 into the diode Z, M7 mirrors it into X, M8 at X with its gate on the RC network
     gm6: float
@@ -120,6 +121,7 @@ def extract(blocks):
         c_diode=capacitance(entry("diode1", "diode1")),
         g_y=conductance(entry("y", "y")),
         c_y=capacitance(entry("y", "y")) - cm1,
+        g_return=-conductance(entry("diode1", "y")),
         gm_tail=-conductance(entry("y", "vbna")) - conductance(entry("diode1", "vbna")),
         gm6=conductance(entry("z", "y")),
         g_z=conductance(entry("z", "z")),

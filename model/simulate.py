@@ -32,8 +32,9 @@ NOISE_NODES = {
 
 BIAS_POINT = ["v_vout", "v_fb", "v_g", "v_vbp", "v_y", "v_diode1", "v_z", "v_gate8", "v_vbna", "v_x", "i_vin"]
 
-# the sweep that every deck runs: 20 points a decade from 1 kHz to 10 MHz
-FREQUENCY = 1e3 * 10 ** (numpy.arange(81) / 20)
+# sweeps, 20 points a decade: the block admittances from 10 Hz, the noise from 1 kHz, both to 10 MHz
+ADMITTANCE_FREQUENCY = 10 * 10 ** (numpy.arange(121) / 20)
+FREQUENCY = ADMITTANCE_FREQUENCY[40:]
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -86,7 +87,7 @@ def bias_point(folder):
     return values
 
 
-def read_table(path, columns):
+def read_table(path, columns, frequency=FREQUENCY):
     """Read a wrdata file with one frequency column, checking its names and its sweep."""
     if not path.is_file():
         raise SimulationError(f"missing {path}")
@@ -97,10 +98,10 @@ def read_table(path, columns):
         table = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
         raise SimulationError(f"{path} has an unreadable line: {error}") from None
-    if table.shape != (len(FREQUENCY), len(columns) + 1) or not numpy.all(numpy.isfinite(table)):
-        raise SimulationError(f"{path} holds {table.shape} numbers, not a finite {len(FREQUENCY)}-point sweep")
-    if not numpy.allclose(table[:, 0], FREQUENCY, rtol=1e-6):
-        raise SimulationError(f"{path} is not swept from 1 kHz to 10 MHz at 20 points a decade")
+    if table.shape != (len(frequency), len(columns) + 1) or not numpy.all(numpy.isfinite(table)):
+        raise SimulationError(f"{path} holds {table.shape} numbers, not a finite {len(frequency)}-point sweep")
+    if not numpy.allclose(table[:, 0], frequency, rtol=1e-6):
+        raise SimulationError(f"{path} is not swept from {frequency[0]:g} Hz to {frequency[-1]:g} Hz at 20 points a decade")
     return table[:, 1:]
 
 
@@ -110,7 +111,7 @@ def admittance(folder, block):
     columns = [f"i(v{node})" for node in nodes for part in (0, 1)]
     entries = {}
     for driven in nodes:
-        table = read_table(folder / f"{block}_ac_{driven}", columns)
+        table = read_table(folder / f"{block}_ac_{driven}", columns, ADMITTANCE_FREQUENCY)
         for index, node in enumerate(nodes):
             # A held source's current flows out of the node, so the block draws its negative.
             entries[node, driven] = -(table[:, 2 * index] + 1j * table[:, 2 * index + 1])

@@ -44,7 +44,7 @@ op
 * drive each node in turn
 foreach node vin inp fb g vout vbp y diode1 z gate8 vbna x
   alter v$node acmag = 1
-  ac dec 20 1k 10meg
+  ac dec 20 10 10meg
   wrdata amplifier_ac_$node i(vvin) i(vinp) i(vfb) i(vg) i(vvout) i(vvbp) i(vy) i(vdiode1) i(vz) i(vgate8) i(vvbna) i(vx)
   alter v$node acmag = 0
   destroy all

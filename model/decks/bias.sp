@@ -22,7 +22,7 @@ op
 * drive each node in turn
 foreach node vin vbp
   alter v$node acmag = 1
-  ac dec 20 1k 10meg
+  ac dec 20 10 10meg
   wrdata bias_ac_$node i(vvin) i(vvbp)
   alter v$node acmag = 0
   destroy all

@@ -24,7 +24,7 @@ op
 * drive each node in turn
 foreach node vin vout fb
   alter v$node acmag = 1
-  ac dec 20 1k 10meg
+  ac dec 20 10 10meg
   wrdata divider_ac_$node i(vvin) i(vvout) i(vfb)
   alter v$node acmag = 0
   destroy all

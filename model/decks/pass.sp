@@ -28,7 +28,7 @@ op
 * drive each node in turn
 foreach node vin g vout
   alter v$node acmag = 1
-  ac dec 20 1k 10meg
+  ac dec 20 10 10meg
   wrdata pass_ac_$node i(vvin) i(vg) i(vvout)
   alter v$node acmag = 0
   destroy all
