@@ -24,7 +24,9 @@ The amplifier's tail and second-stage currents follow the load. A sense copy of 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, which runs `signoff run signoff/mosilo.toml` and `signoff run signoff/mosilo_ea.toml`. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). None is from the model, which is not built yet. Rows marked * are the project's own; the others are the specification's. The sign-off of the regulator ends in SIGNOFF OPEN, with the model, its row and the planted faults still to build and the misses at one crossing of the specification's ranges, all listed in `signoff/pending`. The drawn amplifier's own sign-off ends in SIGNOFF PASS, with zero DRC errors and an LVS match on 34,855 um2.
+Every figure below comes from one run of `.ci/run` on a clean clone, which runs `signoff run signoff/mosilo.toml` and `signoff run signoff/mosilo_ea.toml`. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The rows marked "model" come from the Python model, whose parameters the `model` bench takes from block simulations at the same corner. Rows marked * are the project's own; the others are the specification's. Both sign-offs end in SIGNOFF PASS. The drawn amplifier has zero DRC errors and an LVS match on 34,855 um2, and the three planted faults are caught. The misses at one crossing of the specification's ranges, outside both configurations, stay listed in `signoff/pending`.
+
+The datasheet, `doc/datasheet.md`, gives the same figures as minimum, typical and maximum, with the plots, the model's noise sources and supply paths, and how to use the trim.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist, run |
 |---|---|---|---|---|---|
@@ -49,14 +51,19 @@ Every figure below comes from one run of `.ci/run` on a clean clone, which runs 
 | Output after a short releases (V)* | 1.3 or less | 1.200 | 1.200 | 1.200 | extracted amplifier, sign-off run |
 | Output after a dip to 1.0 or 0.8 V (V)* | 1.3 or less | 1.200 to 1.262 | 1.200 to 1.295 | 1.205 to 1.233 | extracted amplifier, sign-off run |
 | Amplifier DC gain, INN to G, 0.1 and 5 mA (dB)* | 70 or more | 75.8 to 77.6 | | | extracted amplifier alone, its sign-off run |
+| Model against transistor .noise at 1 MHz, 5 mA (dB) | 2 or less | 0.14 | 0.17 | 0.22 | model and extracted amplifier, sign-off run |
+| Integrated noise, 1 kHz to 10 MHz, 5 mA (uVrms) | none | 109.4 | 94.2 | 133.2 | model, sign-off run |
+| Output noise at 1 MHz, 5 mA (nV/rtHz) | | 28.5 | 28.4 | 31.5 | model, sign-off run |
+| Phase margin at 0.1 and 5 mA (deg) | | 68.6, 56.1 | 67.4, 55.4 | 66.3, 55.8 | model, sign-off run |
+| PSRR at 100 kHz, 5 mA (dB) | | 31.2 | 29.7 | 31.8 | model, sign-off run |
 
 The sign-off's row lines say "met on the schematic" for every row, because the regulator's configuration is of kind `models`. Its notes name only `mosilo_bias`, `mosilo_pass` and `mosilo_divider` as schematics, and each run's netlist holds Magic's extraction of `mosilo_ea`.
 
 Outside CI, `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` gave 1.1879 to 1.2112 V with a sample sigma of 3.9 mV (extracted amplifier). The stretch goals of 25 nV/rtHz and 30 dB of PSRR are not met: 29.0 to 32.3 nV/rtHz, and 29.8 dB at ss_cold.
 
-![Output noise at 5 mA and tt, with the RC network and with RF shorted](doc/noise.png)
+![Output noise at 5 mA and tt, transistors, model and RF shorted](doc/noise.png)
 
-The plot shows the output noise density with the extracted amplifier at 5 mA and tt, swept in the noise bench's tt folder of the same run, with RF in place and shorted. `make plots` redraws it with the other plots of the datasheet; see Plots below.
+The plot shows the output noise density at 5 mA and tt from the same run: transistor .noise with the extracted amplifier, the model, and the noise bench's deck swept again with RF shorted. `make plots` redraws it with the other plots of the datasheet; see Plots below.
 
 Special cases that no row of the configuration judges at its corners:
 
@@ -131,6 +138,33 @@ The loop bench reads three margins at each load. Each break's margin is read fro
 
 The startup, loop and psrr benches also leave their curves in their run folders for the plots, written by ngspice's `wrdata` with a header of vector names.
 
+## Model
+
+`model/` holds the regulator's small-signal model in plain Python with numpy, and `signoff/mosilo.toml` runs it as the command bench `model` at every corner. The bench holds each block's nodes at the regulator's bias point and simulates the blocks alone through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` (decks in `model/decks/`): an operating point of the whole regulator for the bias point, then .ac with one held node driven at a time and .noise on each holding source's current. `model/parameters.py` turns those admittances into named conductances, transconductances and capacitances, `model/network.py` writes the nodal equations with them, and `model/loop.py`, `model/noise.py` and `model/supply.py` give the loop gain, poles and phase margin at 0.1 and 5 mA, the output noise as a sum of each source's power, and the supply rejection. The bench also sweeps the whole regulator's transistor .noise and .ac at 5 mA and prints:
+
+| Figure | Meaning |
+|---|---|
+| noise_1m_error_db | the model's noise at 1 MHz and 5 mA against transistor .noise, in dB, absolute |
+| vn_int_1k_10m_uv | the model's noise integrated from 1 kHz to 10 MHz at 5 mA |
+| vn_1m_model_nv, vn_1m_transistor_nv | the two densities at 1 MHz |
+| pm_model_100u_deg, pm_model_5m_deg | the model's phase margin with the loop opened at FB |
+| unity_model_100u_mhz, unity_model_5m_mhz | the model's unity-gain frequency |
+| psrr_100k_model_db, psrr_100k_transistor_db | supply rejection at 100 kHz and 5 mA |
+
+It exits non-zero when a simulation fails or its output is missing or garbled. `tests/test_model.py` checks the model's arithmetic on a two-pole loop with a known margin, a noise sum and an integral with known answers, and missing and garbled simulation output.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of the project, rebuilds and runs against the check that must catch it. Nothing in the product switches one on.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| CF drawn 3 x 3 um in schematic and layout, so the RC corner moves above 1 MHz | `network_capacitor_too_small.patch` | rc_network, -2.07 dB against 3 |
+| Trim bit 0's switch driven from the first inverter instead of the second | `trim_switch_wrong_inverter.patch` | trim_step, steps of -9.4 to 27.6 mV |
+| RF drawn a tenth of its length in the layout alone | `network_resistor_too_short.patch` | LVS of `signoff/mosilo_ea.toml`, which compares the merged resistor's length |
+
+The last column quotes `signoff run CONFIG --only faults -v`. The CF fault moves the model too: the `model` bench on a patched copy at tt read 60.2 nV/rtHz at 1 MHz against 28.5 on the clean tree, and its phase margin at 5 mA fell from 56.1 to 47.6 deg, with the model still within 0.06 dB of transistor .noise.
+
 ## Plots
 
 `make plots` runs `scripts/plot_datasheet.py`, which reads the last sign-off run in `build/signoff/mosilo/` and writes six PNG files of 640 x 400 px to `doc/` (the layout 1000 px wide). Every plot is at tt, and its title names the corner and the netlist that its runs simulated. Give `--run` for another run folder, `--output` for another folder of plots and `--corner` for another corner.
@@ -158,5 +192,6 @@ The script reads and checks every file before it draws. A missing file, a header
 
 ## Documents
 
+- `doc/datasheet.md`: the user's datasheet, with the electrical characteristics over the corners, the plots and the model.
 - `doc/design_review.rst`: the reviews of the plan, of the first circuit and of the mended circuit, with the run that covers each finding.
 - `doc/design_notes.md`: the design failures met while building, with their causes and fixes, and the runs at the crossings.
