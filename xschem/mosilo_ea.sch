@@ -152,7 +152,7 @@ mult=1}
 C {devices/lab_pin.sym} 480 -150 0 1 {name=l43 sig_type=std_logic lab=VBNA}
 C {devices/lab_pin.sym} 480 -90 0 1 {name=l44 sig_type=std_logic lab=GATE8}
 C {devices/lab_pin.sym} 460 -120 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {about 500 kohm with CF puts the corner near 200 kHz} 520 -130 0 0 0.25 0.25 {}
+T {about 570 kohm with CF and the gate puts the corner near 130 kHz} 520 -130 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 680 -120 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -150 0 1 {name=l46 sig_type=std_logic lab=GATE8}
 C {devices/lab_pin.sym} 680 -90 0 1 {name=l47 sig_type=std_logic lab=Z}
