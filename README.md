@@ -67,7 +67,7 @@ The plot shows the output noise density at 5 mA and tt from the same run: transi
 
 Special cases that no row of the configuration judges at its corners:
 
-- At fs, 1.98 V and 110 C (`make crossings`, schematics), the pass device leaks about 66 uA with its gate at VIN, and the gate stops 30 to 40 mV short of VIN. The regulator then draws 196.9 uA with no load and sits at 1.22 V, load regulation reads 0.53 mV/mA, line regulation 1.9 to 2.9 mV/V, and start-up at 0.1 mA peaks at 1.36 V. These stand in `signoff/pending`.
+- At fs, 1.98 V and 110 C (`make crossings`, schematics), the pass device leaks about 66 uA with its gate at VIN, and the gate stops 30 to 40 mV short of VIN. The regulator then draws 196.9 uA with no load and sits at 1.22 V, load regulation reads 0.53 mV/mA, line regulation 1.9 to 2.9 mV/V (scratch runs of the line bench on netlists equal to the schematics, since the crossings run has no line bench), and start-up at 0.1 mA peaks at 1.36 V. These stand in `signoff/pending`.
 - Below about 1.3 V of input the bias cannot run, so after a dip VOUT follows VIN until the loop wakes. The dropout peak at ss_cold, 1.295 V, is that wake-up voltage, 5 mV inside its limit. A recovery ramp of 1 us instead of 10 us overshoots to 1.43 to 1.57 V at tt, ss_cold, ff_hot and ff, 1.98 V, -10 C (scratch runs of a dip deck on netlists equal to the schematics, outside the sign-off).
 - A short from a 5 mA constant-current load draws 50 to 123 mA for up to 3.5 us before the limit settles at 10 to 16 mA, because the limit acts through the second stage's output (scratch runs on netlists equal to the schematics at tt, ss_cold, ff_hot and at ff and fs, 1.98 V, 110 C with high resistors, outside the sign-off).
 - The current limit does not fold back, so a constant-current load of up to the limit starts and recovers from a short.

@@ -1,8 +1,8 @@
 # mosilo datasheet
 
-mosilo is a capacitor-less, low-noise LDO regulator on SKY130 for the LC oscillator of a clock PLL. It makes 1.2 V from a 1.62 to 1.98 V input for loads of 0.1 to 5 mA beside 22 pF of on-chip MIM capacitance, and needs no capacitor at its output beyond that. A PMOS pass device is driven by a three-stage error amplifier with nested Miller compensation. The current source of the amplifier's second stage (M8) takes its bias through a resistor (RF) and the first stage's signal through a capacitor (CF). The bias line's noise is therefore low-pass filtered at the RC corner, about 130 kHz, and above that corner the second stage pushes and pulls, which doubles its transconductance where the loop crosses unity.
+mosilo is a capacitor-less, low-noise LDO regulator on SKY130 for the LC oscillator of a clock PLL. It makes 1.2 V from a 1.62 to 1.98 V input for loads of 0.1 to 5 mA beside 22 pF of on-chip MIM capacitance, and needs no capacitor at its output beyond that. A PMOS pass device is driven by a three-stage error amplifier with nested Miller compensation. The current source of the amplifier's second stage (M8) takes its bias through a resistor (RF) and the first stage's signal through a capacitor (CF). The bias line's noise is therefore low-pass filtered at the RC corner, about 130 kHz from the model's RF, CF and gate capacitance at tt, and above that corner the second stage pushes and pulls, which doubles its transconductance where the loop crosses unity.
 
-The amplifier's currents follow the load through a sense copy of the pass device, so the regulator draws about 48 uA with no load at tt and still keeps its margin at 5 mA. A res_high_po minimum load of about 25 uA keeps the pass device conducting with no load, a sink that tracks the pass device's leakage takes over at hot, fast corners, and a current limit and a release clamp protect the output against a short.
+The amplifier's currents follow the load through a sense copy of the pass device, so the regulator draws 48.1 uA with no load at tt (sign-off run) and still keeps its margin at 5 mA. A res_high_po minimum load of 19 to 27 uA (operating points of netlists equal to the schematics, at every corner and crossing) keeps the pass device conducting with no load, a sink that tracks the pass device's leakage takes over at hot, fast corners, and a current limit and a release clamp protect the output against a short.
 
 ## Block diagram
 
@@ -116,7 +116,7 @@ The model's closed-loop poles at tt and 5 mA lie at 54, 57 and 173 kHz, with a c
 
 ![Supply rejection at 5 mA](psrr.png)
 
-The rejection at 100 kHz is set by the loop gain there, about 26 dB at 5 mA, and falls to 0 dB near 3 MHz. The model splits the supply's paths to VOUT at 100 kHz and tt:
+The rejection at 100 kHz is set by the loop gain there, 25.7 dB at 5 mA and tt in the model, and the psrr bench's sweep falls to 0 dB near 3 MHz. The model splits the supply's paths to VOUT at 100 kHz and tt:
 
 | Path | Gain to VOUT (dB) |
 |---|---|
@@ -133,7 +133,7 @@ The mirror path dominates. M5 and M7 have their sources at VIN, so a ripple on V
 
 ![Start-up from a 10 us input ramp](startup.png)
 
-VIN and VREF ramp together in 10 us. The bias starts in 8 to 10 us, and VOUT settles within 1% in 16 to 23 us at every corner without passing 1.2 V.
+VIN and VREF ramp together in 10 us. In the sign-off run the bias starts in 8.1 to 9.8 us, and VOUT settles within 1% in 16.1 to 23.3 us at every corner without passing 1.2 V.
 
 ## Trim
 
@@ -146,7 +146,7 @@ The trim pins take a static two's complement code, with 0000 as the untrimmed ou
 | Step from 0000 | -8 | -4 | -1 | 0 | +1 | +4 | +7 |
 | VOUT at tt (V) | 1.142 | 1.169 | 1.192 | 1.200 | 1.208 | 1.233 | 1.261 |
 
-The steps lie between 6.5 and 9.5 mV at every corner. They are unequal because the trim sits in the divider's lower leg.
+The steps lie between 6.5 and 9.5 mV at every corner (sign-off run). They are unequal because the trim sits in the divider's lower leg.
 
 ## Model
 
@@ -184,7 +184,7 @@ The amplifier is drawn by a Magic Tcl script, `layout/mosilo_ea.tcl`, on 34,855 
 
 ## Special cases
 
-- At fs, 1.98 V and 110 C (schematics, `make crossings`), the pass device leaks about 66 uA with its gate at VIN, and the gate stops 30 to 40 mV short of VIN. With no load the regulator then draws 196.9 uA and sits at 1.22 V, load regulation reads 0.53 mV/mA, line regulation 1.9 to 2.9 mV/V, and start-up at 0.1 mA peaks at 1.36 V.
+- At fs, 1.98 V and 110 C (schematics, `make crossings`), the pass device leaks about 66 uA with its gate at VIN, and the gate stops 30 to 40 mV short of VIN. With no load the regulator then draws 196.9 uA and sits at 1.22 V, load regulation reads 0.53 mV/mA, line regulation 1.9 to 2.9 mV/V (scratch runs of the line bench on netlists equal to the schematics, since the crossings run has no line bench), and start-up at 0.1 mA peaks at 1.36 V.
 - Below about 1.3 V of input the bias cannot run, so after a dip VOUT follows VIN until the loop wakes. A recovery ramp of 1 us instead of 10 us overshoots to 1.43 to 1.57 V (scratch runs on netlists equal to the schematics).
 - A short from a 5 mA constant-current load draws 50 to 123 mA for up to 3.5 us before the limit settles at 10 to 16 mA (scratch runs on netlists equal to the schematics).
 
