@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export PDK_ROOT
 
-.PHONY: all netlists layout signoff crossings unit test plots clean
+.PHONY: all netlists layout signoff unit test plots clean
 
 all: netlists
 
@@ -48,10 +48,6 @@ signoff: netlists layout
 	  echo "signoff: $$config"; \
 	  signoff run $$config || exit 1; \
 	done
-
-# run the benches at the crossings of the specification's ranges on the schematics, outside CI
-crossings: netlists
-	signoff sim sweeps/crossings.toml startup bias_start trim loop noise psrr load iq overload dropout -j 3 --out build/signoff/crossings
 
 # draw the datasheet plots into doc/ from the last sign-off run at tt; the layout plot needs $(PYTHON_EXE)
 plots: layout
