@@ -78,7 +78,8 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
 
     * find the lowest margin over every unity crossing
     * The gate break leaves VOUT-Cm1-Y-X-Cm2 closed, so the loop opened there can have right-half-plane
-    * poles, whose phase rises from DC and can read above 180 deg. The step below judges such a loop.
+    * poles, whose phase rises from DC by a full turn or more. Each margin is taken on the principal
+    * branch, -180 to 180 deg, and the step below judges whether such a loop is stable.
     let count = length(gain_db)
     let index = 0
     let crossings = 0
@@ -88,6 +89,7 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
       if (gain_db[index] ge 0) & (gain_db[index + 1] lt 0)
         let fraction = gain_db[index]/(gain_db[index] - gain_db[index + 1])
         let candidate = 180 + phase[index] + fraction*(phase[index + 1] - phase[index])
+        let candidate = candidate - 360*floor((candidate + 180)/360)
         let crossings = crossings + 1
         if candidate < margin
           let margin = candidate

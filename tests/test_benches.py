@@ -136,6 +136,13 @@ def loop_polynomials(parameters):
     plant = np.array([1.0])
     for pole in loop_poles(parameters):
         plant = np.polymul(plant, [1 / (2 * math.pi * pole), 1])
+    plant_numerator = np.array([1.0])
+    if "rhp_pole" in parameters:
+        # a double zero and a double right-half-plane pole, with the zeros' lead networks' own poles
+        for _ in range(2):
+            plant = np.polymul(plant, [-1 / (2 * math.pi * parameters["rhp_pole"]), 1])
+            plant = np.polymul(plant, [1 / (2 * math.pi * parameters["lead_pole"]), 1])
+            plant_numerator = np.polymul(plant_numerator, [1 / (2 * math.pi * parameters["zero"]), 1])
     if "resonance" in parameters:
         omega = 2 * math.pi * parameters["resonance"]
         plant = np.polymul(plant, [1 / omega**2, 2 * parameters["damping"] / omega, 1])
@@ -146,10 +153,10 @@ def loop_polynomials(parameters):
     pass_gain = parameters["pass_gain"]
     local = parameters.get("local", 0.0)
 
-    gate_numerator = pass_gain * np.polyadd(gain * divider_numerator, local * divider_denominator)
+    gate_numerator = pass_gain * np.polymul(np.polyadd(gain * divider_numerator, local * divider_denominator), plant_numerator)
     gate_denominator = np.polymul(divider_denominator, plant)
-    feedback_numerator = pass_gain * gain * divider_numerator
-    feedback_denominator = np.polymul(divider_denominator, np.polyadd(plant, [local * pass_gain]))
+    feedback_numerator = pass_gain * gain * np.polymul(divider_numerator, plant_numerator)
+    feedback_denominator = np.polymul(divider_denominator, np.polyadd(plant, local * pass_gain * plant_numerator))
     return {"fb": (feedback_numerator, feedback_denominator), "g": (gate_numerator, gate_denominator)}
 
 
@@ -157,6 +164,11 @@ def loop_gain(frequency, polynomials):
     s = 2j * math.pi * frequency
     numerator, denominator = polynomials
     return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+
+def principal(margin):
+    """Return a margin on the principal branch, -180 to 180 deg."""
+    return margin - 360 * math.floor((margin + 180) / 360)
 
 
 def loop_margin(polynomials):
@@ -198,7 +210,7 @@ def equivalent_margin(damping):
 def loop_answer(case):
     """Return the margins at both breaks and the step's equivalent margin of a stand-in."""
     polynomials = loop_polynomials(read_parameters(case))
-    margins = {name: loop_margin(pair) for name, pair in polynomials.items()}
+    margins = {name: principal(loop_margin(pair)) for name, pair in polynomials.items()}
     # Both breaks close the same loop, so either gives the closed loop's poles.
     step = equivalent_margin(closed_loop_damping(polynomials["g"]))
     return margins, step
@@ -273,12 +285,34 @@ def test_loop_negative_margin_reported(run_bench):
 
 
 def test_loop_hidden_poles(run_bench):
-    # Both breaks read a healthy margin, yet the closed loop grows, so no margin of 45 deg may be printed.
+    # Both breaks' unwrapped phase reads 99 deg from the critical point, a healthy margin modulo 360 deg, yet the
+    # closed loop grows, so no margin of 45 deg may be printed.
+    polynomials = loop_polynomials(read_parameters("loop_hidden_poles"))
+    assert all(loop_margin(pair) > 180 for pair in polynomials.values())
     margins, step = loop_answer("loop_hidden_poles")
-    assert min(margins.values()) > 45 and step < 0
+    assert max(margins.values()) < 0 and step < 0
     run = run_bench("loop", "loop_hidden_poles")
     assert_loop_figures(run, margins, step)
     assert max(run.figures["pm_deg"] + run.figures["pm_noload_deg"]) < 45
+
+
+@pytest.mark.parametrize("case, turned", [("loop_gate_turn", "g"), ("loop_feedback_turn", "fb")])
+def test_loop_full_turn(run_bench, case, turned):
+    # The lower break's unwrapped phase reads a full turn above its principal value; the deck must print the
+    # principal margins and take the lowest figure. The closed loop has two complex pairs whose rings overlap,
+    # so the step margin has no closed form here and only its place in the lowest is checked.
+    polynomials = loop_polynomials(read_parameters(case))
+    assert loop_margin(polynomials[turned]) > 360
+    margins = {name: principal(loop_margin(pair)) for name, pair in polynomials.items()}
+    assert min(margins, key=margins.get) == turned and abs(margins["fb"] - margins["g"]) > 10
+    run = run_bench("loop", case)
+    assert run.returncode == 0, run.log
+    for suffix, count in (("deg", LOOP_LOADS), ("noload_deg", 1)):
+        for name in ("fb", "g"):
+            expected = [pytest.approx(margins[name], abs=MARGIN_TOLERANCE_DEG)] * count
+            assert run.figures.get(f"{name}_margin_{suffix}") == expected, name
+        printed = zip(run.figures[f"fb_margin_{suffix}"], run.figures[f"g_margin_{suffix}"], run.figures[f"step_margin_{suffix}"])
+        assert run.figures[f"pm_{suffix}"] == [min(values) for values in printed]
 
 
 @pytest.mark.parametrize(

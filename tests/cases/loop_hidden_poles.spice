@@ -1,6 +1,7 @@
 * Loop stand-in whose opened loop has right-half-plane poles
-* Known answer: fb_margin_deg and g_margin_deg 260.85 at every load (99.15 modulo 360 deg), yet the closed loop has a pair
-* at +108 +- j197 kHz with damping -0.4824, so step_margin_deg and pm_deg read -50.39.
+* Known answer: fb_margin_deg and g_margin_deg -99.15 at every load on the principal branch (260.85 unwrapped, which
+* reads 99.15 deg from the critical point), and the closed loop has a pair
+* at +108 +- j197 kHz with damping -0.4824, so step_margin_deg reads -50.39 and pm_deg -99.15.
 * The loop gain is 0.5*gain*pass_gain/((1+s/pole1)(1+s/pole2)) times a resonance of negative damping.
 .param pi=3.141592653589793
 .param gain=2000 pass_gain=1 pole1=1e3 pole2=4e6 resonance=1e5 damping=-0.1 c_resonance=1e-9
