@@ -37,9 +37,13 @@ vdrive drive 0 dc 0 ac 1
 set num_threads=1
 
 * check the operating point
+* A failed operating point leaves no v(vout), and ngspice skips an if on a missing vector without a
+* word, so the check reads a copy that starts below zero.
+let vout_op = -1
 op
-if abs(v(vout) - 1.2) > 0.05
-  echo amplifier_gain: operating point off the regulating branch, vout $&v(vout)
+let vout_op = v(vout)
+if abs(vout_op - 1.2) > 0.05
+  echo amplifier_gain: operating point failed or off the regulating branch, vout $&vout_op
   quit 1
 end
 echo "amplifier_gain: G at $&v(g) V"

@@ -37,9 +37,13 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
   end
   alterparam iload = $load
   reset
+  * A failed operating point leaves no v(vout), and ngspice skips an if on a missing vector without a
+  * word, so the check reads a copy that starts below zero.
+  let vout_op = -1
   op
-  if abs(v(vout) - 1.2) > 0.05
-    echo loop: operating point off the regulating branch at load $load, vout $&v(vout)
+  let vout_op = v(vout)
+  if abs(vout_op - 1.2) > 0.05
+    echo loop: operating point failed or off the regulating branch at load $load, vout $&vout_op
     quit 1
   end
   destroy all
@@ -146,6 +150,14 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
   * much. The R1*Cbp settling and the solver's noise stay near 0.1% there, so a ring below this floor, even
   * one that never decays, reads as no ring, and a peak under it starts the count again.
   let floor = 0.01*largest
+
+  * check for a monotonic step
+  * A slope that stays within the floor of one sign after the edge and has died out by the end belongs
+  * to a step with no overshoot. A slower mode beside the main one can still leave a bump of the same
+  * sign in it, which is no ring, so such a step reads as critically damped.
+  let monotonic = (vecmin(slope[index, count - 1]) gt -floor) | (vecmax(slope[index, count - 1]) lt floor)
+  let settled = vecmax(abs(slope[count - 200, count - 1])) lt floor
+  let monotonic = monotonic & settled
   let direction = 2*(slope[index + 1] gt slope[index]) - 1
   let extreme = slope[index]
   let peaks = 0
@@ -172,17 +184,17 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
           * read the damping of the last full period
           * The last period belongs to the slowest mode, and its two peaks on the same side of zero shift
           * alike with the slow settling. With only two peaks, a half period is read instead.
-          if peaks ge 2
+          if (peaks ge 2) & (monotonic = 0)
             if second*third ge 0
               echo loop: ring peaks at load $load do not alternate about zero
               quit 1
             end
           end
-          if peaks = 2
+          if (peaks = 2) & (monotonic = 0)
             let decrement = ln(-second/third)
             let zeta = decrement/sqrt(pi^2 + decrement^2)
           end
-          if peaks ge 3
+          if (peaks ge 3) & (monotonic = 0)
             let decrement = ln(first/third)
             let zeta = decrement/sqrt(4*pi^2 + decrement^2)
           end
@@ -195,7 +207,6 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
   end
 
   * check that the ring has died out over the last microsecond or left enough peaks
-  let settled = vecmax(abs(slope[count - 200, count - 1])) lt floor
   if (settled = 0) & (peaks < 3)
     echo loop: only $&peaks ring peaks at load $load before the step ends
     quit 1

@@ -22,9 +22,13 @@ rshort xdut.xcore.xamplifier.vbna xdut.xcore.xamplifier.gate8 1e12
 set num_threads=1
 
 * check the operating point
+* A failed operating point leaves no v(vout), and ngspice skips an if on a missing vector without a
+* word, so the check reads a copy that starts below zero.
+let vout_op = -1
 op
-if abs(v(vout) - 1.2) > 0.05
-  echo noise: operating point off the regulating branch, vout $&v(vout)
+let vout_op = v(vout)
+if abs(vout_op - 1.2) > 0.05
+  echo noise: operating point failed or off the regulating branch, vout $&vout_op
   quit 1
 end
 destroy all
@@ -39,9 +43,11 @@ echo noise: RF shorted
 alter rshort 1m
 
 * check the operating point again
+let vout_op = -1
 op
-if abs(v(vout) - 1.2) > 0.05
-  echo noise: operating point off the regulating branch with RF shorted, vout $&v(vout)
+let vout_op = v(vout)
+if abs(vout_op - 1.2) > 0.05
+  echo noise: operating point failed or off the regulating branch with RF shorted, vout $&vout_op
   quit 1
 end
 destroy all

@@ -230,7 +230,9 @@ def assert_loop_figures(run, margins, step):
             assert run.figures.get(name) == [pytest.approx(value, abs=MARGIN_TOLERANCE_DEG)] * count, name
 
 
-@pytest.mark.parametrize("case", ["loop_margin_76", "loop_margin_52", "loop_damping_20", "loop_slow_settling"])
+@pytest.mark.parametrize(
+    "case", ["loop_margin_76", "loop_margin_52", "loop_damping_20", "loop_slow_settling", "loop_step_bump"]
+)
 def test_loop_margin(run_bench, case):
     margins, step = loop_answer(case)
     assert_loop_figures(run_bench("loop", case), margins, step)

@@ -19,9 +19,13 @@ xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 
 .control
 set num_threads=1
+* A failed operating point leaves no v(vout), and ngspice skips an if on a missing vector without a
+* word, so the check reads a copy that starts below zero.
+let vout_op = -1
 op
-if abs(v(vout) - 1.2) > 0.05
-  echo bias_point: operating point off the regulating branch, vout $&v(vout)
+let vout_op = v(vout)
+if abs(vout_op - 1.2) > 0.05
+  echo bias_point: operating point failed or off the regulating branch, vout $&vout_op
   quit 1
 end
 
