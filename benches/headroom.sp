@@ -22,7 +22,7 @@ xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 * the copies need no junction areas, since only their operating point is read.
 egate8 gate8_copy 0 xdut.xcore.xamplifier.gate8 0 1
 ex x_copy 0 xdut.xcore.xamplifier.x 0 1
-xm8 x_copy gate8_copy 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 mult=3 m=3
+xm8 x_copy gate8_copy 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=3 m=3
 evbpa vbpa_copy 0 xdut.xcore.xamplifier.vbpa 0 1
 etail tail_copy 0 xdut.xcore.xamplifier.tail 0 1
 xmtail tail_copy vbpa_copy vin vin sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=8 m=8

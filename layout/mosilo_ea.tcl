@@ -22,9 +22,9 @@ set sizes {
     M4            nfet_01v8_lvt  8     4     1   2
     MMIRRORDUMMY  nfet_01v8_lvt  8     4     1   2
     M6            nfet_01v8_lvt  12    4     1   1
-    M8            nfet_01v8      2     1     3   1
-    MLOCALN       nfet_01v8      2     1     1   2
-    MCOPYN        nfet_01v8      2     1     1   1
+    M8            nfet_01v8      2     4     3   1
+    MLOCALN       nfet_01v8      2     4     1   2
+    MCOPYN        nfet_01v8      2     4     1   1
     MLEAKSINK     nfet_01v8      4     0.5   9   1
     MLEAKDIODE    nfet_01v8      4     0.5   1   1
     MLIMITDIODE   nfet_01v8      1     1     1   1

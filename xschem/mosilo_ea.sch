@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 380 -250 0 1 {name=l38 sig_type=std_logic lab=SOURCE6}
 T {with R6 a 3/4 copy of M3, so Y sits at the diode voltage at any bias} 220 -240 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -280 0 0 {name=M8
 W=2
-L=1
+L=4
 nf=1
 mult=3
 model=nfet_01v8
@@ -143,8 +143,7 @@ C {devices/lab_pin.sym} 580 -280 0 0 {name=l39 sig_type=std_logic lab=GATE8}
 C {devices/lab_pin.sym} 620 -310 0 1 {name=l40 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 620 -280 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 -250 0 1 {name=l42 sig_type=std_logic lab=VSS}
-T {1.5 times the VBNA diode current: 1.2 uA with no load, 8 uA at 5 mA; 2/1 um units (W/L 4 times 2/4) lower its
-saturation voltage by 65 mV at sf, 1.62 V, -10 C and 5 mA, and their small gate area keeps the no-load margin} 660 -290 0 0 0.25 0.25 {}
+T {1.5 times the VBNA diode current: 1.2 uA with no load, 8 uA at 5 mA} 660 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 480 -120 0 0 {name=RF
 L=550
 model=res_high_po_0p35
@@ -265,7 +264,7 @@ C {devices/lab_pin.sym} 1720 250 0 1 {name=l89 sig_type=std_logic lab=VBNA}
 T {an eighth of a unit: low no-load bias keeps nested Miller stable; 0.5/4 um, since the 1/8 um bin has a negative Pclm at ss} 1760 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 80 0 0 {name=MLOCALN
 W=2
-L=1
+L=4
 nf=1
 mult=2
 model=nfet_01v8
@@ -274,10 +273,10 @@ C {devices/lab_pin.sym} 1880 80 0 0 {name=l90 sig_type=std_logic lab=VBNA}
 C {devices/lab_pin.sym} 1920 50 0 1 {name=l91 sig_type=std_logic lab=VBNA}
 C {devices/lab_pin.sym} 1920 80 0 1 {name=l92 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 110 0 1 {name=l93 sig_type=std_logic lab=VSS}
-T {VBNA diode, two units of M8's 2/1 um, so M8 copies it at the same length} 1960 70 0 0 0.25 0.25 {}
+T {VBNA diode, two units} 1960 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 220 0 0 {name=MCOPYN
 W=2
-L=1
+L=4
 nf=1
 mult=1
 model=nfet_01v8
@@ -286,7 +285,7 @@ C {devices/lab_pin.sym} 1880 220 0 0 {name=l94 sig_type=std_logic lab=VBNA}
 C {devices/lab_pin.sym} 1920 190 0 1 {name=l95 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} 1920 220 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 250 0 1 {name=l97 sig_type=std_logic lab=VSS}
-T {half the VBNA current into VBPA, one 2/1 um unit} 1960 210 0 0 0.25 0.25 {}
+T {half the VBNA current into VBPA} 1960 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 80 0 0 {name=MLOCALP
 W=4
 L=4
