@@ -151,11 +151,17 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
   * one that never decays, reads as no ring, and a peak under it starts the count again.
   let floor = 0.01*largest
 
-  * check for a monotonic step
-  * A slope that stays within the floor of one sign after the edge and has died out by the end belongs
-  * to a step with no overshoot. A slower mode beside the main one can still leave a bump of the same
-  * sign in it, which is no ring, so such a step reads as critically damped.
-  let monotonic = (vecmin(slope[index, count - 1]) gt -floor) | (vecmax(slope[index, count - 1]) lt floor)
+  * check for a step with no overshoot
+  * A slope that stays within the floor of one sign from its largest peak on and has died out by the end
+  * belongs to a step with no overshoot. A slower mode beside the main one can still leave a bump of the
+  * same sign in it, which is no ring, so such a step reads as critically damped. The window starts at
+  * the largest peak because the edge's feedthrough can still pull the slope the other way before it.
+  let peak_index = index
+  while abs(slope[peak_index]) < largest
+    let peak_index = peak_index + 1
+  end
+  let after_peak = slope[peak_index, count - 1]
+  let monotonic = (vecmin(after_peak) gt -floor) | (vecmax(after_peak) lt floor)
   let settled = vecmax(abs(slope[count - 200, count - 1])) lt floor
   let monotonic = monotonic & settled
   let direction = 2*(slope[index + 1] gt slope[index]) - 1
