@@ -16,10 +16,10 @@ rload vout 0 12k
 xcl vout 0 sky130_fd_pr__cap_mim_m3_1 W=33 L=33 MF=10 m=10
 
 * sense
-* Hold the sense drain at VBN with a bench buffer, so the unit copy carries the master current.
+* Hold the sense drain at VBN with a bench buffer, so a copy of the core's diode M1 carries the master current.
 esense sense_hold 0 xdut.vbn 0 1
 vsense sense_hold sense_drain 0
-xsense sense_drain xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=1 m=1
+xsense sense_drain xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 L=4 W=32 nf=1 mult=1 m=1
 
 * analysis
 .control

@@ -7,8 +7,8 @@ set sizes {
     M1            pfet_01v8_lvt  12.5  2     1   4
     M2            pfet_01v8_lvt  12.5  2     1   4
     MPAIRDUMMY    pfet_01v8_lvt  12.5  2     1   4
-    MTAIL         pfet_01v8      4     4     4   2
-    MLOCALP       pfet_01v8      4     4     1   1
+    MTAIL         pfet_01v8      8     4     4   2
+    MLOCALP       pfet_01v8      8     4     1   1
     M5            pfet_01v8_lvt  4     2     1   2
     M7            pfet_01v8_lvt  4     2     1   2
     MFOLLOWSOURCE pfet_01v8      4     4     4   4
@@ -18,10 +18,10 @@ set sizes {
     MCLAMPSOURCE  pfet_01v8      4     4     4   4
     MCLAMP        pfet_01v8      4     1     1   1
     MLIMITSENSE   pfet_01v8_lvt  1     0.6   1   1
-    M3            nfet_01v8_lvt  8     4     1   2
-    M4            nfet_01v8_lvt  8     4     1   2
-    MMIRRORDUMMY  nfet_01v8_lvt  8     4     1   2
-    M6            nfet_01v8_lvt  12    4     1   1
+    M3            nfet_01v8_lvt  9     3     1   2
+    M4            nfet_01v8_lvt  9     3     1   2
+    MMIRRORDUMMY  nfet_01v8_lvt  9     3     1   2
+    M6            nfet_01v8_lvt  13.5  3     1   1
     M8            nfet_01v8      2     4     3   1
     MLOCALN       nfet_01v8      2     4     1   2
     MCOPYN        nfet_01v8      2     4     1   1
@@ -37,9 +37,9 @@ set sizes {
 # Resistors: segment length and count; the segments are joined in series by metal1. An even
 # count brings both ends of RF, RLOAD and RRELEASE to the top, beside the input pair.
 set resistors {
-    R3         {5     1}
-    R4         {5     1}
-    R6         {6.67  1}
+    R3         {6     1}
+    R4         {6     1}
+    R6         {8     1}
     RF         {25    22}
     RLOAD      {25    2}
     RRELEASE   {25    16}
@@ -310,7 +310,7 @@ set right_edge 0.0
 
 # group: input pair
 # Row ABBA over row BAAB, four units of M1 (A) and M2 (B), a dummy at each end of each row,
-# in one n-well tied to TAIL by its ring.
+# in one n-well tied to VIN by its ring.
 puts "layout: input pair"
 set unit_pitch [expr {[nf M1] * ([l M1] + 0.29) + 0.29 + $unit_gap}]
 set pair_x1 $row_x0
@@ -320,7 +320,7 @@ set pair_x2 [expr {$row_x0 + 1.4 + 6 * $unit_pitch + $pair_shift - $unit_gap + 1
 set ring_top $y
 set y [channel pair_top [expr {$y - 0.8}] {INN INP}]
 set top_gate [expr {$y - 0.6}]
-set y [channel pair_mid [expr {$top_gate - [w M1] - 0.5}] {TAIL DIODE1 Y}]
+set y [channel pair_mid [expr {$top_gate - [w M1] - 0.5}] {TAIL DIODE1 Y VIN}]
 set bottom_gate [expr {$y - 0.5 - [w M1]}]
 set y [channel pair_bottom [expr {$bottom_gate - 0.6}] {INP INN}]
 set ring_bottom [expr {$y - 0.3}]
@@ -339,19 +339,19 @@ foreach top {D A B B A D} bottom {D B A A B D} {
             A {gate $inst $gchan INN; sd $inst 0 pair_mid TAIL; sd $inst 1 pair_mid DIODE1}
             B {gate $inst $gchan INP; sd $inst 0 pair_mid TAIL; sd $inst 1 pair_mid Y}
             D {
-                # Tie a dummy's gate, source and drain to TAIL, so that LVS drops it.
+                # Tie a dummy's gate, source and drain to the well's VIN, so that LVS drops it.
                 lassign $geo($inst) ox - - - - - yg2
                 hwire metal1 [expr {$ox - 0.9}] [expr {$ox + 0.9}] $yg2 0.23
                 vwire metal1 $ox $yg2 [expr {$dir > 0 ? $ring_top - 0.2 : $ring_bottom + 0.2}] $stub_width
-                sd $inst 0 pair_mid TAIL; sd $inst 1 pair_mid TAIL
+                sd $inst 0 pair_mid VIN; sd $inst 1 pair_mid VIN
             }
         }
     }
     set x [expr {$x + $unit_pitch}]
     incr k
 }
-# Tie the ring to TAIL from its left side.
-stub [expr {$pair_x1 + 0.205}] [track_y pair_mid TAIL] pair_mid TAIL
+# Tie the ring to VIN from its left side.
+stub [expr {$pair_x1 + 0.205}] [track_y pair_mid VIN] pair_mid VIN
 
 # group: RC network and load
 # RF and RLOAD as straight segments in series, in the pair's band to its right, with their

@@ -61,7 +61,7 @@ N 360 -340 360 -400 {lab=VBP}
 N 360 -400 380 -400 {lab=VBP}
 C {devices/lab_pin.sym} 20 -340 0 1 {name=l5 sig_type=std_logic lab=VBP}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2
-W=2
+W=32
 L=4
 nf=1
 mult=4
@@ -78,7 +78,7 @@ N 20 -200 40 -200 {lab=VSS}
 C {devices/lab_pin.sym} 40 -200 0 1 {name=l6 sig_type=std_logic lab=VSS}
 T {mult 4 sets the beta ratio} 40 -155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=M1
-W=2
+W=32
 L=4
 nf=1
 mult=1
@@ -93,7 +93,7 @@ spiceprefix=X
 }
 N 420 -200 440 -200 {lab=VSS}
 C {devices/lab_pin.sym} 440 -200 0 1 {name=l7 sig_type=std_logic lab=VSS}
-T {W/L 2/4 unit of every VBN mirror} 440 -155 0 0 0.2 0.2 {}
+T {W/L 32/4 holds the core in weak inversion, so the current falls only as 1/R at high resistors} 440 -155 0 0 0.2 0.2 {}
 N 420 -370 420 -260 {lab=VBN}
 N 420 -260 420 -230 {lab=VBN}
 N 380 -200 360 -200 {lab=VBN}
@@ -103,19 +103,19 @@ C {devices/lab_pin.sym} -20 -200 0 0 {name=l8 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 420 -260 0 1 {name=l9 sig_type=std_logic lab=VBN}
 N 420 -170 420 300 {lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 20 -40 0 0 {name=R1
-L=21.2
+L=14.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -40 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 20 80 0 0 {name=R2
-L=21.2
+L=14.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 80 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 20 200 0 0 {name=R3
-L=21.2
+L=14.8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 20 50 0 1 {name=l14 sig_type=std_logic lab=degeneration_
 N 20 110 20 170 {lab=degeneration_3}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l15 sig_type=std_logic lab=degeneration_3}
 N 20 230 20 300 {lab=VSS}
-T {3 x L 21.2 sets 1 uA at tt} 60 245 0 0 0.2 0.2 {}
+T {3 x L 14.8 sets 1 uA at tt} 60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=MSTARTPULLUP1
 W=0.42
 L=8
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 820 -280 0 1 {name=l1009 sig_type=std_logic lab=startup_
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l1010 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 820 -220 0 1 {name=l1011 sig_type=std_logic lab=startup_gate}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -250 0 0 {name=MSTARTSENSE
-W=2
+W=32
 L=4
 nf=1
 mult=2
@@ -162,7 +162,7 @@ C {devices/lab_pin.sym} 1180 -250 0 0 {name=l1012 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1220 -280 0 1 {name=l1013 sig_type=std_logic lab=startup_gate}
 C {devices/lab_pin.sym} 1220 -250 0 1 {name=l1014 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 -220 0 1 {name=l1015 sig_type=std_logic lab=VSS}
-T {two VBN units hold the gate low once the core runs} 1260 -260 0 0 0.25 0.25 {}
+T {two copies of M1 hold the gate low once the core runs} 1260 -260 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=MSTART
 W=1
 L=1

@@ -20,7 +20,7 @@ C {devices/ipin.sym} -700 -570 0 0 {name=p8 lab=PASS_GATE sim_pinnumber=6}
 
 T {stage 1} -400 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -560 0 0 {name=MTAIL
-W=4
+W=8
 L=4
 nf=1
 mult=8
@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} -220 -560 0 0 {name=l1 sig_type=std_logic lab=VBPA}
 C {devices/lab_pin.sym} -180 -590 0 1 {name=l2 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -180 -560 0 1 {name=l3 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -180 -530 0 1 {name=l4 sig_type=std_logic lab=TAIL}
-T {8 units of VBPA: 3 uA with no load, 21 uA at 5 mA} -130 -570 0 0 0.25 0.25 {}
+T {8 units of VBPA: 3 uA with no load, 21 uA at 5 mA; W 8 keeps it saturated at sf, 1.62 V, -10 C} -130 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -420 0 0 {name=M1
 W=50
 L=2
@@ -40,7 +40,7 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -320 -420 0 0 {name=l5 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} -280 -450 0 1 {name=l6 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -280 -420 0 1 {name=l7 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -280 -420 0 1 {name=l7 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -280 -390 0 1 {name=l8 sig_type=std_logic lab=DIODE1}
 T {W*L 100 um^2 for offset; lvt for headroom at ss_cold} -420 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -420 0 0 {name=M2
@@ -52,12 +52,12 @@ model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} -120 -420 0 0 {name=l9 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} -80 -450 0 1 {name=l10 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} -80 -420 0 1 {name=l11 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} -80 -420 0 1 {name=l11 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -80 -390 0 1 {name=l12 sig_type=std_logic lab=Y}
-T {L 2 um halves the pair's length modulation offset} -60 -430 0 0 0.25 0.25 {}
+T {L 2 um halves the pair's length modulation offset; the n-well on VIN lifts the tail by the body effect} -60 -430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -280 0 0 {name=M3
-W=16
-L=4
+W=18
+L=3
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -67,8 +67,8 @@ C {devices/lab_pin.sym} -280 -310 0 1 {name=l14 sig_type=std_logic lab=DIODE1}
 C {devices/lab_pin.sym} -280 -280 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -280 -250 0 1 {name=l16 sig_type=std_logic lab=SOURCE3}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -280 0 0 {name=M4
-W=16
-L=4
+W=18
+L=3
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -77,9 +77,9 @@ C {devices/lab_pin.sym} -120 -280 0 0 {name=l17 sig_type=std_logic lab=DIODE1}
 C {devices/lab_pin.sym} -80 -310 0 1 {name=l18 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -80 -280 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -80 -250 0 1 {name=l20 sig_type=std_logic lab=SOURCE4}
-T {lvt mirror keeps the tail 0.25 V above the diode node at fs, 1.98 V and 110 C} -60 -290 0 0 0.25 0.25 {}
+T {lvt, L 3 um: the mirror's pole stays clear of the loop, and the tail 0.45 V above the diode node at fs, 1.98 V, 110 C} -60 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -280 -160 0 0 {name=R3
-L=5
+L=6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -87,14 +87,14 @@ C {devices/lab_pin.sym} -280 -190 0 1 {name=l21 sig_type=std_logic lab=SOURCE3}
 C {devices/lab_pin.sym} -280 -130 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -300 -160 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} -80 -160 0 0 {name=R4
-L=5
+L=6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -80 -190 0 1 {name=l24 sig_type=std_logic lab=SOURCE4}
 C {devices/lab_pin.sym} -80 -130 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -100 -160 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {about 5.5 kohm trims the mirror noise and keeps M1 saturated at the largest tail} -60 -170 0 0 0.25 0.25 {}
+T {about 6.6 kohm trims the mirror noise and keeps the RC network's drop at tt} -60 -170 0 0 0.25 0.25 {}
 
 T {stage 2} 300 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -560 0 1 {name=M5
@@ -121,8 +121,8 @@ C {devices/lab_pin.sym} 620 -590 0 1 {name=l32 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 620 -560 0 1 {name=l33 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 620 -530 0 1 {name=l34 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 360 -280 0 0 {name=M6
-W=12
-L=4
+W=13.5
+L=3
 nf=1
 mult=1
 model=nfet_01v8_lvt
@@ -287,7 +287,7 @@ C {devices/lab_pin.sym} 1920 220 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 250 0 1 {name=l97 sig_type=std_logic lab=VSS}
 T {half the VBNA current into VBPA} 1960 210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 80 0 0 {name=MLOCALP
-W=4
+W=8
 L=4
 nf=1
 mult=1
@@ -299,14 +299,14 @@ C {devices/lab_pin.sym} 2120 80 0 1 {name=l100 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2120 110 0 1 {name=l101 sig_type=std_logic lab=VBPA}
 T {VBPA diode, one unit} 2160 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2300 80 0 0 {name=R6
-L=6.67
+L=8
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 2300 50 0 1 {name=l102 sig_type=std_logic lab=SOURCE6}
 C {devices/lab_pin.sym} 2300 110 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2280 80 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {R3 scaled by 16/12} 2340 70 0 0 0.25 0.25 {}
+T {R3 scaled by 18/13.5} 2340 70 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 220 0 0 {name=MLIMIT
 W=4
 L=4
