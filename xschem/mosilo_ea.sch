@@ -201,42 +201,6 @@ C {devices/lab_pin.sym} 1600 -170 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l62 sig_type=std_logic lab=VSS}
 T {about 25 uA: the pass device's gm with no load stays above what nested Miller needs} 1640 -210 0 0 0.25 0.25 {}
 
-T {leakage-tracking load} 1000 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 80 0 0 {name=MREPLICA
-W=20
-L=0.6
-nf=4
-mult=15
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {devices/lab_pin.sym} 1080 80 0 0 {name=l70 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1120 50 0 1 {name=l71 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1120 80 0 1 {name=l72 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1120 110 0 1 {name=l73 sig_type=std_logic lab=LEAK}
-T {an eighth of the pass array, held off, leaks as the pass device does} 1160 70 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 220 0 0 {name=MLEAKDIODE
-W=4
-L=0.5
-nf=1
-mult=1
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1080 220 0 0 {name=l74 sig_type=std_logic lab=LEAK}
-C {devices/lab_pin.sym} 1120 190 0 1 {name=l75 sig_type=std_logic lab=LEAK}
-C {devices/lab_pin.sym} 1120 220 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 250 0 1 {name=l77 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 220 0 0 {name=MLEAKSINK
-W=4
-L=0.5
-nf=1
-mult=9
-model=nfet_01v8
-spiceprefix=X}
-C {devices/lab_pin.sym} 1380 220 0 0 {name=l78 sig_type=std_logic lab=LEAK}
-C {devices/lab_pin.sym} 1420 190 0 1 {name=l79 sig_type=std_logic lab=VOUT}
-C {devices/lab_pin.sym} 1420 220 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1420 250 0 1 {name=l81 sig_type=std_logic lab=VSS}
-T {9 copies: 1.1 times the pass leakage at VSG 0; more would break 120 uA at ff_hot} 1460 210 0 0 0.25 0.25 {}
 T {load-following bias} 1700 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 80 0 0 {name=MSENSE
 W=4
@@ -419,3 +383,272 @@ C {devices/lab_pin.sym} 3900 -330 0 1 {name=l1012 sig_type=std_logic lab=RELEASE
 C {devices/lab_pin.sym} 3900 -270 0 1 {name=l1013 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3880 -300 0 0 {name=l1014 sig_type=std_logic lab=VSS}
 T {about 370 kohm holds the gate at VSS, 190 ns with CRELEASE} 3940 -310 0 0 0.25 0.25 {}
+T {gate pull-up at the top of X} 1000 500 0 0 0.4 0.4 {}
+T {MTOPSENSE copies M5's current and MTOPREF sets 1.33 times M8's, so TOPERR rises only when M7 has left
+saturation with X at its top. CTOP integrates the difference, MTOPCLAMP1/2 stop its wind-up, and MTOPDRIVE
+(capped by MTOPLIMIT) feeds MPULLUPDIODE, whose 80-fold mirror MPULLUP lifts G toward VIN against M9's leakage.} 1000 530 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 660 0 0 {name=MTOPSENSE
+W=8
+L=2
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 660 0 0 {name=l3001 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 1120 630 0 1 {name=l3002 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 660 0 1 {name=l3003 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 690 0 1 {name=l3004 sig_type=std_logic lab=TOPERR}
+T {a copy of M5} 1160 650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MTOPREF
+W=2
+L=4
+nf=1
+mult=4
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 800 0 0 {name=l3005 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 1120 770 0 1 {name=l3006 sig_type=std_logic lab=TOPERR}
+C {devices/lab_pin.sym} 1120 800 0 1 {name=l3007 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=l3008 sig_type=std_logic lab=VSS}
+T {four VBNA units: 1.33 times M8} 1160 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 940 0 0 {name=CTOP model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1100 910 0 1 {name=l3009 sig_type=std_logic lab=TOPERR}
+C {devices/lab_pin.sym} 1100 970 0 1 {name=l3010 sig_type=std_logic lab=VSS}
+T {2.9 pF: slow against the loop, so it sets a bias only} 1140 930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 660 0 0 {name=MTOPCLAMP1
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1380 660 0 0 {name=l3011 sig_type=std_logic lab=TOPERR}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l3012 sig_type=std_logic lab=TOPERR}
+C {devices/lab_pin.sym} 1420 660 0 1 {name=l3013 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 690 0 1 {name=l3014 sig_type=std_logic lab=TOPCLAMP}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=MTOPCLAMP2
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l3015 sig_type=std_logic lab=TOPCLAMP}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l3016 sig_type=std_logic lab=TOPCLAMP}
+C {devices/lab_pin.sym} 1420 800 0 1 {name=l3017 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l3018 sig_type=std_logic lab=VSS}
+T {two diodes hold TOPERR near its working range} 1460 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 660 0 0 {name=MTOPDRIVE
+W=2
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1680 660 0 0 {name=l3019 sig_type=std_logic lab=TOPERR}
+C {devices/lab_pin.sym} 1720 630 0 1 {name=l3020 sig_type=std_logic lab=PULLUP}
+C {devices/lab_pin.sym} 1720 660 0 1 {name=l3021 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 690 0 1 {name=l3022 sig_type=std_logic lab=TOPLIMIT}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 800 0 0 {name=MTOPLIMIT
+W=2
+L=4
+nf=1
+mult=6
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1680 800 0 0 {name=l3023 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=l3024 sig_type=std_logic lab=TOPLIMIT}
+C {devices/lab_pin.sym} 1720 800 0 1 {name=l3025 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 830 0 1 {name=l3026 sig_type=std_logic lab=VSS}
+T {caps the drive at three VBNA currents} 1760 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 660 0 0 {name=MPULLUPDIODE
+W=2
+L=0.35
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1980 660 0 0 {name=l3027 sig_type=std_logic lab=PULLUP}
+C {devices/lab_pin.sym} 2020 630 0 1 {name=l3028 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2020 660 0 1 {name=l3029 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2020 690 0 1 {name=l3030 sig_type=std_logic lab=PULLUP}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 800 0 0 {name=MPULLUP
+W=2
+L=0.35
+nf=1
+mult=80
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1980 800 0 0 {name=l3031 sig_type=std_logic lab=PULLUP}
+C {devices/lab_pin.sym} 2020 770 0 1 {name=l3032 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2020 800 0 1 {name=l3033 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2020 830 0 1 {name=l3034 sig_type=std_logic lab=G}
+T {80 copies: G within 10 mV of VIN with the follower still conducting} 2060 790 0 0 0.25 0.25 {}
+T {leakage sink} 1000 1100 0 0 0.4 0.4 {}
+T {MGATECOPY (gate on the pass gate) and MREPLICA (gate at VIN) are copies of the pass unit at the same drain
+voltage, so their ratio is the pass device's own current over its leakage at VSG 0. SINKGATE rises while six copies
+carry less than seven replicas, so MLEAKSINK takes from VOUT whatever keeps the pass gate about 10 mV below VIN:
+the pass current settles near 7/6 of its leakage, with or without the minimum load. MNLEAK, an NMOS held off,
+adds a leakage that is large only at ff and 110 C, where the no-load loop needs more pass current.} 1000 1130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 1300 0 0 {name=MGATECOPY
+W=0.5
+L=0.6
+nf=1
+mult=6
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1300 0 0 {name=l3035 sig_type=std_logic lab=PASS_GATE}
+C {devices/lab_pin.sym} 1120 1270 0 1 {name=l3036 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 1300 0 1 {name=l3037 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1120 1330 0 1 {name=l3038 sig_type=std_logic lab=COPY}
+T {six units; its gate is the pass gate, so the loop bench opens this loop too} 1160 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1440 0 0 {name=MCOPYDIODE
+W=1
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1440 0 0 {name=l3039 sig_type=std_logic lab=COPY}
+C {devices/lab_pin.sym} 1120 1410 0 1 {name=l3040 sig_type=std_logic lab=COPY}
+C {devices/lab_pin.sym} 1120 1440 0 1 {name=l3041 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1470 0 1 {name=l3042 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1580 0 0 {name=MCOPYMIRROR
+W=1
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1080 1580 0 0 {name=l3043 sig_type=std_logic lab=COPY}
+C {devices/lab_pin.sym} 1120 1550 0 1 {name=l3044 sig_type=std_logic lab=SINKGATE}
+C {devices/lab_pin.sym} 1120 1580 0 1 {name=l3045 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1120 1610 0 1 {name=l3046 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1300 0 0 {name=MREPLICA
+W=0.5
+L=0.6
+nf=1
+mult=7
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1300 0 0 {name=l3047 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1420 1270 0 1 {name=l3048 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1420 1300 0 1 {name=l3049 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1420 1330 0 1 {name=l3050 sig_type=std_logic lab=LEAK}
+T {seven units held off} 1460 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1440 0 0 {name=MLEAKDIODE
+W=1
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1440 0 0 {name=l3051 sig_type=std_logic lab=LEAK}
+C {devices/lab_pin.sym} 1420 1410 0 1 {name=l3052 sig_type=std_logic lab=LEAK}
+C {devices/lab_pin.sym} 1420 1440 0 1 {name=l3053 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1470 0 1 {name=l3054 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1580 0 0 {name=MLEAKMIRROR
+W=1
+L=2
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1580 0 0 {name=l3055 sig_type=std_logic lab=LEAK}
+C {devices/lab_pin.sym} 1420 1550 0 1 {name=l3056 sig_type=std_logic lab=LEAKP}
+C {devices/lab_pin.sym} 1420 1580 0 1 {name=l3057 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 1610 0 1 {name=l3058 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1300 0 0 {name=MLEAKPDIODE
+W=1
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1300 0 0 {name=l3059 sig_type=std_logic lab=LEAKP}
+C {devices/lab_pin.sym} 1720 1270 0 1 {name=l3060 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1720 1300 0 1 {name=l3061 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1720 1330 0 1 {name=l3062 sig_type=std_logic lab=LEAKP}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1440 0 0 {name=MLEAKPMIRROR
+W=1
+L=2
+nf=1
+mult=1
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1440 0 0 {name=l3063 sig_type=std_logic lab=LEAKP}
+C {devices/lab_pin.sym} 1720 1410 0 1 {name=l3064 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1720 1440 0 1 {name=l3065 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 1720 1470 0 1 {name=l3066 sig_type=std_logic lab=SINKGATE}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1580 0 0 {name=MNLEAK
+W=75
+L=0.15
+nf=1
+mult=1
+model=nfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 1680 1580 0 0 {name=l3067 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 1550 0 1 {name=l3068 sig_type=std_logic lab=LEAKP}
+C {devices/lab_pin.sym} 1720 1580 0 1 {name=l3069 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1720 1610 0 1 {name=l3070 sig_type=std_logic lab=VSS}
+T {off-state leakage: about 40 uA more pass current at ff, 110 C} 1760 1570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1300 0 0 {name=CSINK model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 2000 1270 0 1 {name=l3071 sig_type=std_logic lab=SINKGATE}
+C {devices/lab_pin.sym} 2000 1330 0 1 {name=l3072 sig_type=std_logic lab=VSS}
+T {0.29 pF} 2040 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1440 0 0 {name=MLEAKSINK
+W=2
+L=1
+nf=1
+mult=4
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 1980 1440 0 0 {name=l3073 sig_type=std_logic lab=SINKGATE}
+C {devices/lab_pin.sym} 2020 1410 0 1 {name=l3074 sig_type=std_logic lab=VOUT}
+C {devices/lab_pin.sym} 2020 1440 0 1 {name=l3075 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=l3076 sig_type=std_logic lab=SINKSOURCE}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 1580 0 0 {name=RSINK
+L=4
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2000 1550 0 1 {name=l3077 sig_type=std_logic lab=SINKSOURCE}
+C {devices/lab_pin.sym} 2000 1610 0 1 {name=l3078 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1980 1580 0 0 {name=l3079 sig_type=std_logic lab=VSS}
+T {about 4 kohm caps the sink near 100 uA} 2040 1570 0 0 0.25 0.25 {}
+T {sense leakage} 2300 1100 0 0 0.4 0.4 {}
+T {MSENSEREP, a copy of MSENSE held off, takes MSENSE's leakage out of VBNA, so the load-following bias
+does not rise with no load at hot, fast corners.} 2300 1130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1300 0 0 {name=MSENSEREP
+W=4
+L=0.6
+nf=1
+mult=4
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 2380 1300 0 0 {name=l3080 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2420 1270 0 1 {name=l3081 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2420 1300 0 1 {name=l3082 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 2420 1330 0 1 {name=l3083 sig_type=std_logic lab=SENSEREP}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1440 0 0 {name=MSENSEREPDIODE
+W=2
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2380 1440 0 0 {name=l3084 sig_type=std_logic lab=SENSEREP}
+C {devices/lab_pin.sym} 2420 1410 0 1 {name=l3085 sig_type=std_logic lab=SENSEREP}
+C {devices/lab_pin.sym} 2420 1440 0 1 {name=l3086 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 1470 0 1 {name=l3087 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1580 0 0 {name=MSENSEREPSINK
+W=2
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 2380 1580 0 0 {name=l3088 sig_type=std_logic lab=SENSEREP}
+C {devices/lab_pin.sym} 2420 1550 0 1 {name=l3089 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 2420 1580 0 1 {name=l3090 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 1610 0 1 {name=l3091 sig_type=std_logic lab=VSS}
