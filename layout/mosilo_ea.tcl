@@ -25,13 +25,31 @@ set sizes {
     M8            nfet_01v8      2     4     3   1
     MLOCALN       nfet_01v8      2     4     1   2
     MCOPYN        nfet_01v8      2     4     1   1
-    MLEAKSINK     nfet_01v8      4     0.5   9   1
-    MLEAKDIODE    nfet_01v8      4     0.5   1   1
+    MTOPREF       nfet_01v8      2     4     1   4
+    MTOPLIMIT     nfet_01v8      2     4     1   6
+    MTOPDRIVE     nfet_01v8      2     1     1   1
+    MTOPCLAMP1    nfet_01v8      1     1     1   1
+    MTOPCLAMP2    nfet_01v8      1     1     1   1
+    MCOPYDIODE    nfet_01v8      1     2     1   1
+    MCOPYMIRROR   nfet_01v8      1     2     1   1
+    MLEAKDIODE    nfet_01v8      1     2     1   1
+    MLEAKMIRROR   nfet_01v8      1     2     1   1
+    MSENSEREPDIODE nfet_01v8     2     4     1   1
+    MSENSEREPSINK nfet_01v8      2     4     1   1
+    MLEAKSINK     nfet_01v8      2     1     4   1
+    MNLEAK        nfet_01v8_lvt  3.75  0.15  1   20
     MLIMITDIODE   nfet_01v8      1     1     1   1
     MLIMITMIRROR  nfet_01v8      1     1     1   1
     M9            pfet_01v8_lvt  30    1     20  1
     MSENSE        pfet_01v8_lvt  4     0.6   4   1
-    MREPLICA      pfet_01v8_lvt  5     0.6   60  1
+    MSENSEREP     pfet_01v8_lvt  4     0.6   4   1
+    MGATECOPY     pfet_01v8_lvt  0.5   0.6   6   1
+    MREPLICA      pfet_01v8_lvt  0.5   0.6   7   1
+    MTOPSENSE     pfet_01v8_lvt  4     2     1   2
+    MPULLUPDIODE  pfet_01v8_lvt  2     0.35  1   1
+    MPULLUP       pfet_01v8_lvt  2     0.35  20  4
+    MLEAKPDIODE   pfet_01v8      1     2     1   1
+    MLEAKPMIRROR  pfet_01v8      1     2     1   1
     MRELEASE      nfet_01v8      15    0.15  1   4
 }
 # Resistors: segment length and count; the segments are joined in series by metal1. An even
@@ -43,6 +61,7 @@ set resistors {
     RF         {25    22}
     RLOAD      {25    2}
     RRELEASE   {25    16}
+    RSINK      {4     1}
 }
 # MIM capacitors: side of the square, top plate net, bottom plate net. CRELEASE stands over
 # its clamp; the others stand in the column.
@@ -51,6 +70,8 @@ set capacitors {
     CM2       46  X             VOUT
     CF        30  GATE8         Z
     CRELEASE  16  RELEASE_GATE  VOUT
+    CTOP      38  TOPERR        VSS
+    CSINK     12  SINKGATE      VSS
 }
 # Trunks: vertical metal3 in the left field, one a net, in this order from the left. Each group is a
 # row of devices with a channel of horizontal metal2 tracks above and below, and metal1 stubs drop
@@ -58,7 +79,7 @@ set capacitors {
 # the right.
 set trunks {
     VSS VIN VOUT G PASS_GATE X Y Z GATE8 VBNA VBPA VBP SENSESOURCE LEAK LIMIT LIMSENSE TAIL
-    DIODE1 INN INP
+    DIODE1 INN INP TOPERR TOPCLAMP PULLUP SINKGATE LEAKP COPY SENSEREP
 }
 set ports {VIN VSS INP INN G PASS_GATE VOUT VBP}
 
@@ -70,7 +91,7 @@ set track_pitch  0.9
 set track_width  0.4
 set stub_width   0.23
 set unit_gap     0.8
-set row_x0       36.0
+set row_x0       47.2
 
 foreach {name dev w l nf units} $sizes {
     set size($name) [list $dev $w $l $nf $units]
@@ -494,6 +515,33 @@ foreach name {MCLAMPSOURCE MLIMITREF MCLAMPSOURCE MLIMITREF MLIMITREF MLIMITREF 
 close_vin_row $x $tap_y $gy pmos3_top MCLAMPSOURCE
 set y [expr {$next_y - 1.5}]
 
+# group: gate pull-up and the leakage sink's PMOS mirror
+# MTOPSENSE, two units of M5's size on Z; MPULLUPDIODE and MPULLUP's four blocks; MLEAKPDIODE and
+# MLEAKPMIRROR. One n-well on VIN.
+puts "layout: gate pull-up"
+set tap_y $y
+set y [channel pmos4_top [expr {$y - 0.6}] {VIN Z PULLUP LEAKP}]
+set gy [expr {$y - 0.6}]
+set next_y [channel pmos4_bottom [expr {$gy - [w MTOPSENSE] - 0.5}] {VIN TOPERR PULLUP G LEAKP SINKGATE}]
+set x $row_x0
+set nets {
+    MTOPSENSE    {Z VIN TOPERR}
+    MPULLUPDIODE {PULLUP VIN PULLUP}
+    MPULLUP      {PULLUP VIN G}
+    MLEAKPDIODE  {LEAKP VIN LEAKP}
+    MLEAKPMIRROR {LEAKP VIN SINKGATE}
+}
+foreach name {MTOPSENSE MTOPSENSE MPULLUPDIODE MPULLUP MPULLUP MPULLUP MPULLUP MLEAKPDIODE MLEAKPMIRROR} {
+    set inst ${name}_$placed($name)
+    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
+    lassign [dict get $nets $name] g s d
+    gate $inst pmos4_top $g
+    sd $inst 0 pmos4_bottom $s
+    sd $inst 1 pmos4_bottom $d
+}
+close_vin_row $x $tap_y $gy pmos4_top MTOPSENSE
+set y [expr {$next_y - 1.5}]
+
 # group: NMOS mirror, stage 2 and local bias
 # M3 and M4 as ABBA between dummies, beside their source resistors R3 and R4; M6 beside R6; M8;
 # MLOCALN and MCOPYN as ABA. The substrate tap above the row is VSS; the resistors' tops and the
@@ -544,27 +592,57 @@ stub [expr {$row_x0 - 0.6}] $tap_y nmos1_bottom VSS
 set nmos1_end $x
 set y [expr {$next_y - 1.0}]
 
-# group: leakage sink and limit mirror
-# MLEAKDIODE beside MLEAKSINK; the limit mirror's pair MLIMITDIODE and MLIMITMIRROR side by side.
-puts "layout: leakage sink, limit mirror"
+# group: limit mirror, gate pull-up drive and leakage sink
+# The limit mirror's pair; MTOPREF and MTOPLIMIT on VBNA, MTOPDRIVE and the clamp diodes of TOPERR; the
+# mirrors of the leakage sink's comparator and of the sense replica; MLEAKSINK beside RSINK; MNLEAK's
+# one-finger units at L 0.15, whose gates, sources and body are VSS.
+puts "layout: limit mirror, pull-up drive, leakage sink"
 set tap_y $y
-set y [channel nmos2_top [expr {$y - 0.6}] {LEAK LIMSENSE}]
+set y [channel nmos2_top [expr {$y - 0.6}] {LIMSENSE VBNA TOPERR TOPCLAMP COPY LEAK SENSEREP SINKGATE VSS}]
 set gy [expr {$y - 0.6}]
-set next_y [channel nmos2_bottom [expr {$gy - [w MLEAKSINK] - 0.5}] {VSS VOUT LEAK LIMSENSE LIMIT}]
-set x $row_x0
 set nets {
-    MLEAKSINK    {LEAK VSS VOUT}
-    MLEAKDIODE   {LEAK VSS LEAK}
-    MLIMITDIODE  {LIMSENSE VSS LIMSENSE}
-    MLIMITMIRROR {LIMSENSE VSS LIMIT}
+    MLIMITDIODE    {LIMSENSE VSS LIMSENSE}
+    MLIMITMIRROR   {LIMSENSE VSS LIMIT}
+    MTOPREF        {VBNA VSS TOPERR}
+    MTOPLIMIT      {VBNA VSS TOPLIMIT}
+    MTOPDRIVE      {TOPERR TOPLIMIT PULLUP}
+    MTOPCLAMP1     {TOPERR TOPCLAMP TOPERR}
+    MTOPCLAMP2     {TOPCLAMP VSS TOPCLAMP}
+    MCOPYDIODE     {COPY VSS COPY}
+    MCOPYMIRROR    {COPY VSS SINKGATE}
+    MLEAKDIODE     {LEAK VSS LEAK}
+    MLEAKMIRROR    {LEAK VSS LEAKP}
+    MSENSEREPDIODE {SENSEREP VSS SENSEREP}
+    MSENSEREPSINK  {SENSEREP VSS VBNA}
+    MLEAKSINK      {SINKGATE SINKSOURCE VOUT}
+    MNLEAK         {VSS VSS LEAKP}
 }
-foreach name {MLEAKSINK MLEAKDIODE MLIMITDIODE MLIMITMIRROR} {
-    set inst ${name}_0
+set tallest 0
+foreach {name -} $nets {set tallest [expr {max($tallest, [w $name])}]}
+set next_y [channel nmos2_bottom [expr {$gy - $tallest - 0.5}] \
+    {VSS VOUT LIMSENSE LIMIT TOPERR TOPCLAMP TOPLIMIT PULLUP COPY SINKGATE LEAK LEAKP SENSEREP VBNA SINKSOURCE}]
+set x $row_x0
+foreach name {MLIMITDIODE MLIMITMIRROR MTOPREF MTOPREF MTOPREF MTOPREF MTOPLIMIT MTOPLIMIT MTOPLIMIT
+        MTOPLIMIT MTOPLIMIT MTOPLIMIT MTOPDRIVE MTOPCLAMP1 MTOPCLAMP2 MCOPYDIODE MCOPYMIRROR MLEAKDIODE
+        MLEAKMIRROR MSENSEREPDIODE MSENSEREPSINK MLEAKSINK} {
+    set inst ${name}_$placed($name)
     set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
     lassign [dict get $nets $name] g s d
     gate $inst nmos2_top $g
     sd $inst 0 nmos2_bottom $s
     sd $inst 1 nmos2_bottom $d
+}
+# RSINK: its top end on the tap (VSS), its lower end on SINKSOURCE
+lassign [resistor RSINK [expr {$x + 0.4}] [expr {$gy + 0.2}]] xt yt xb yb
+vwire metal1 $xt $yt [expr {$tap_y - 0.1}] $stub_width
+stub $xb $yb nmos2_bottom SINKSOURCE
+set x [expr {$x + 0.4 + $res_pitch + $unit_gap}]
+for {set k 0} {$k < [lindex $size(MNLEAK) 4]} {incr k} {
+    set inst MNLEAK_$k
+    set x [expr {[mos $inst MNLEAK $x $gy 1] + $unit_gap}]
+    gate $inst nmos2_top VSS
+    sd $inst 0 nmos2_bottom VSS
+    sd $inst 1 nmos2_bottom LEAKP
 }
 # Run the tap under the whole row above, so that M6's lower edge stays within the latch-up
 # distance of a tap.
@@ -572,16 +650,17 @@ tap_row p [expr {$row_x0 - 1.0}] [expr {max($x, $nmos1_end)}] $tap_y
 stub [expr {$row_x0 - 0.6}] $tap_y nmos2_bottom VSS
 set y [expr {$next_y - 1.5}]
 
-# group: follower, sense and pass replica
-# Three n-wells, each with its tap above and at its sides: M9's on G, MSENSE's on SENSESOURCE,
-# MREPLICA's on VIN. The side taps keep M9's far end within the latch-up distance of a tap.
-puts "layout: follower, sense, replica"
+# group: follower, sense, sense replica and the leakage sink's copies
+# An n-well for each device, with its tap above and at its sides: M9's on G, MSENSE's on SENSESOURCE,
+# the others on VIN. The side taps keep M9's far end within the latch-up distance of a tap.
+puts "layout: follower, sense, replicas"
 set tap_y $y
 set y [channel follow_top [expr {$y - 0.6}] {X G PASS_GATE SENSESOURCE VIN}]
 set gy [expr {$y - 0.6}]
-set next_y [channel follow_bottom [expr {$gy - [w M9] - 0.5}] {VSS G VBNA SENSESOURCE LEAK VIN}]
+set next_y [channel follow_bottom [expr {$gy - [w M9] - 0.5}] {VSS G VBNA SENSESOURCE LEAK VIN SENSEREP COPY}]
 set x $row_x0
-foreach inst {M9_0 MSENSE_0 MREPLICA_0} name {M9 MSENSE MREPLICA} well_net {G SENSESOURCE VIN} {
+foreach inst {M9_0 MSENSE_0 MSENSEREP_0 MGATECOPY_0 MREPLICA_0} name {M9 MSENSE MSENSEREP MGATECOPY MREPLICA} \
+        well_net {G SENSESOURCE VIN VIN VIN} {
     set x1 $x
     set x2 [expr {[mos $inst $name [expr {$x + 1.0}] $gy 1] + 1.0}]
     tap_row n $x1 $x2 $tap_y
@@ -596,6 +675,10 @@ gate M9_0 follow_top X
 sd M9_0 0 follow_bottom G; sd M9_0 1 follow_bottom VSS
 gate MSENSE_0 follow_top PASS_GATE
 sd MSENSE_0 0 follow_bottom SENSESOURCE; sd MSENSE_0 1 follow_bottom VBNA
+gate MSENSEREP_0 follow_top VIN
+sd MSENSEREP_0 0 follow_bottom VIN; sd MSENSEREP_0 1 follow_bottom SENSEREP
+gate MGATECOPY_0 follow_top PASS_GATE
+sd MGATECOPY_0 0 follow_bottom VIN; sd MGATECOPY_0 1 follow_bottom COPY
 gate MREPLICA_0 follow_top VIN
 sd MREPLICA_0 0 follow_bottom VIN; sd MREPLICA_0 1 follow_bottom LEAK
 set y [expr {$next_y - 1.0}]
