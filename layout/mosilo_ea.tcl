@@ -37,7 +37,7 @@ set sizes {
     MSENSEREPDIODE nfet_01v8     2     4     1   1
     MSENSEREPSINK nfet_01v8      2     4     1   1
     MLEAKSINK     nfet_01v8      2     1     4   1
-    MNLEAK        nfet_01v8_lvt  3.75  0.15  1   20
+    MNLEAK        nfet_01v8_lvt  10    0.15  1   10
     MLIMITDIODE   nfet_01v8      1     1     1   1
     MLIMITMIRROR  nfet_01v8      1     1     1   1
     M9            pfet_01v8_lvt  30    1     20  1
@@ -594,8 +594,7 @@ set y [expr {$next_y - 1.0}]
 
 # group: limit mirror, gate pull-up drive and leakage sink
 # The limit mirror's pair; MTOPREF and MTOPLIMIT on VBNA, MTOPDRIVE and the clamp diodes of TOPERR; the
-# mirrors of the leakage sink's comparator and of the sense replica; MLEAKSINK beside RSINK; MNLEAK's
-# one-finger units at L 0.15, whose gates, sources and body are VSS.
+# mirrors of the leakage sink's comparator and of the sense replica; MLEAKSINK beside RSINK.
 puts "layout: limit mirror, pull-up drive, leakage sink"
 set tap_y $y
 set y [channel nmos2_top [expr {$y - 0.6}] {LIMSENSE VBNA TOPERR TOPCLAMP COPY LEAK SENSEREP SINKGATE VSS}]
@@ -615,7 +614,6 @@ set nets {
     MSENSEREPDIODE {SENSEREP VSS SENSEREP}
     MSENSEREPSINK  {SENSEREP VSS VBNA}
     MLEAKSINK      {SINKGATE SINKSOURCE VOUT}
-    MNLEAK         {VSS VSS LEAKP}
 }
 set tallest 0
 foreach {name -} $nets {set tallest [expr {max($tallest, [w $name])}]}
@@ -636,18 +634,31 @@ foreach name {MLIMITDIODE MLIMITMIRROR MTOPREF MTOPREF MTOPREF MTOPREF MTOPLIMIT
 lassign [resistor RSINK [expr {$x + 0.4}] [expr {$gy + 0.2}]] xt yt xb yb
 vwire metal1 $xt $yt [expr {$tap_y - 0.1}] $stub_width
 stub $xb $yb nmos2_bottom SINKSOURCE
-set x [expr {$x + 0.4 + $res_pitch + $unit_gap}]
-for {set k 0} {$k < [lindex $size(MNLEAK) 4]} {incr k} {
-    set inst MNLEAK_$k
-    set x [expr {[mos $inst MNLEAK $x $gy 1] + $unit_gap}]
-    gate $inst nmos2_top VSS
-    sd $inst 0 nmos2_bottom VSS
-    sd $inst 1 nmos2_bottom LEAKP
-}
+set x [expr {$x + 0.4 + $res_pitch}]
 # Run the tap under the whole row above, so that M6's lower edge stays within the latch-up
 # distance of a tap.
 tap_row p [expr {$row_x0 - 1.0}] [expr {max($x, $nmos1_end)}] $tap_y
 stub [expr {$row_x0 - 0.6}] $tap_y nmos2_bottom VSS
+set y [expr {$next_y - 1.5}]
+
+# group: NMOS leakage of the leakage sink
+# MNLEAK's one-finger units at L 0.15 in a short row of their own, whose narrow channels keep
+# their far ends within the latch-up distance of the tap above. Gates, sources and body are VSS.
+puts "layout: NMOS leakage"
+set tap_y $y
+set y [channel nmos3_top [expr {$y - 0.6}] {VSS}]
+set gy [expr {$y - 0.6}]
+set next_y [channel nmos3_bottom [expr {$gy - [w MNLEAK] - 0.5}] {VSS LEAKP}]
+set x $row_x0
+for {set k 0} {$k < [lindex $size(MNLEAK) 4]} {incr k} {
+    set inst MNLEAK_$k
+    set x [expr {[mos $inst MNLEAK $x $gy 1] + $unit_gap}]
+    gate $inst nmos3_top VSS
+    sd $inst 0 nmos3_bottom VSS
+    sd $inst 1 nmos3_bottom LEAKP
+}
+tap_row p [expr {$row_x0 - 1.0}] $x $tap_y
+stub [expr {$row_x0 - 0.6}] $tap_y nmos3_bottom VSS
 set y [expr {$next_y - 1.5}]
 
 # group: follower, sense, sense replica and the leakage sink's copies

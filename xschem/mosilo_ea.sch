@@ -581,21 +581,21 @@ C {devices/lab_pin.sym} 1720 1410 0 1 {name=l3064 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1720 1440 0 1 {name=l3065 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1720 1470 0 1 {name=l3066 sig_type=std_logic lab=SINKGATE}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1580 0 0 {name=MNLEAK
-W=75
+W=10
 L=0.15
 nf=1
-mult=1
+mult=10
 model=nfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 1580 0 0 {name=l3067 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 1550 0 1 {name=l3068 sig_type=std_logic lab=LEAKP}
 C {devices/lab_pin.sym} 1720 1580 0 1 {name=l3069 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 1610 0 1 {name=l3070 sig_type=std_logic lab=VSS}
-T {off-state leakage: about 40 uA more pass current at ff, 110 C} 1760 1570 0 0 0.25 0.25 {}
+T {ten units of 10 um held off: about 40 uA more pass current with no load at ff, 110 C} 1760 1570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1300 0 0 {name=CSINK model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2000 1270 0 1 {name=l3071 sig_type=std_logic lab=SINKGATE}
 C {devices/lab_pin.sym} 2000 1330 0 1 {name=l3072 sig_type=std_logic lab=VSS}
-T {0.29 pF} 2040 1290 0 0 0.25 0.25 {}
+T {0.29 pF keeps the sink's servo ahead of the no-load step's slow tail} 2040 1290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 1440 0 0 {name=MLEAKSINK
 W=2
 L=1
