@@ -422,6 +422,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
+T {minimum units: only their threshold matters} 1460 650 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1380 660 0 0 {name=l3011 sig_type=std_logic lab=TOPERR}
 C {devices/lab_pin.sym} 1420 630 0 1 {name=l3012 sig_type=std_logic lab=TOPERR}
 C {devices/lab_pin.sym} 1420 660 0 1 {name=l3013 sig_type=std_logic lab=VSS}
@@ -445,6 +446,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
+T {its current, set by MTOPLIMIT, sets the pull-up} 1760 650 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1680 660 0 0 {name=l3019 sig_type=std_logic lab=TOPERR}
 C {devices/lab_pin.sym} 1720 630 0 1 {name=l3020 sig_type=std_logic lab=PULLUP}
 C {devices/lab_pin.sym} 1720 660 0 1 {name=l3021 sig_type=std_logic lab=VSS}
@@ -468,6 +470,7 @@ nf=1
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X}
+T {the pull-up unit; L 0.35 keeps PULLUP fast} 2060 650 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1980 660 0 0 {name=l3027 sig_type=std_logic lab=PULLUP}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l3028 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2020 660 0 1 {name=l3029 sig_type=std_logic lab=VIN}
@@ -509,6 +512,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
+T {L 2 for matching} 1160 1430 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1080 1440 0 0 {name=l3039 sig_type=std_logic lab=COPY}
 C {devices/lab_pin.sym} 1120 1410 0 1 {name=l3040 sig_type=std_logic lab=COPY}
 C {devices/lab_pin.sym} 1120 1440 0 1 {name=l3041 sig_type=std_logic lab=VSS}
@@ -543,6 +547,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
+T {L 2 for matching} 1460 1430 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1380 1440 0 0 {name=l3051 sig_type=std_logic lab=LEAK}
 C {devices/lab_pin.sym} 1420 1410 0 1 {name=l3052 sig_type=std_logic lab=LEAK}
 C {devices/lab_pin.sym} 1420 1440 0 1 {name=l3053 sig_type=std_logic lab=VSS}
@@ -565,6 +570,7 @@ nf=1
 mult=1
 model=pfet_01v8
 spiceprefix=X}
+T {turns the replica current onto SINKGATE} 1760 1290 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1680 1300 0 0 {name=l3059 sig_type=std_logic lab=LEAKP}
 C {devices/lab_pin.sym} 1720 1270 0 1 {name=l3060 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1720 1300 0 1 {name=l3061 sig_type=std_logic lab=VIN}
@@ -603,6 +609,7 @@ nf=1
 mult=4
 model=nfet_01v8
 spiceprefix=X}
+T {four 2/1 units: about 100 uA with RSINK} 2060 1430 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 1980 1440 0 0 {name=l3073 sig_type=std_logic lab=SINKGATE}
 C {devices/lab_pin.sym} 2020 1410 0 1 {name=l3074 sig_type=std_logic lab=VOUT}
 C {devices/lab_pin.sym} 2020 1440 0 1 {name=l3075 sig_type=std_logic lab=VSS}
@@ -626,6 +633,7 @@ nf=1
 mult=4
 model=pfet_01v8_lvt
 spiceprefix=X}
+T {MSENSE's units} 2460 1290 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 2380 1300 0 0 {name=l3080 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2420 1270 0 1 {name=l3081 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2420 1300 0 1 {name=l3082 sig_type=std_logic lab=VIN}
@@ -637,6 +645,7 @@ nf=1
 mult=1
 model=nfet_01v8
 spiceprefix=X}
+T {MLOCALN's units} 2460 1430 0 0 0.25 0.25 {}
 C {devices/lab_pin.sym} 2380 1440 0 0 {name=l3084 sig_type=std_logic lab=SENSEREP}
 C {devices/lab_pin.sym} 2420 1410 0 1 {name=l3085 sig_type=std_logic lab=SENSEREP}
 C {devices/lab_pin.sym} 2420 1440 0 1 {name=l3086 sig_type=std_logic lab=VSS}
