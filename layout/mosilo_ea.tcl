@@ -25,7 +25,7 @@ set sizes {
     M8            nfet_01v8      2     4     3   1
     MLOCALN       nfet_01v8      2     4     1   2
     MCOPYN        nfet_01v8      2     4     1   1
-    MTOPREF       nfet_01v8      2     4     1   4
+    MTOPREF       nfet_01v8      2     4     1   2
     MTOPLIMIT     nfet_01v8      2     4     1   6
     MTOPDRIVE     nfet_01v8      2     1     1   1
     MTOPCLAMP1    nfet_01v8      1     1     1   1
@@ -45,7 +45,7 @@ set sizes {
     MSENSEREP     pfet_01v8_lvt  4     0.6   4   1
     MGATECOPY     pfet_01v8_lvt  0.5   0.6   6   1
     MREPLICA      pfet_01v8_lvt  0.5   0.6   7   1
-    MTOPSENSE     pfet_01v8_lvt  4     2     1   2
+    MTOPSENSE     pfet_01v8_lvt  4     2     1   1
     MPULLUPDIODE  pfet_01v8_lvt  2     0.35  1   1
     MPULLUP       pfet_01v8_lvt  2     0.35  20  4
     MLEAKPDIODE   pfet_01v8      1     2     1   1
@@ -516,7 +516,7 @@ close_vin_row $x $tap_y $gy pmos3_top MCLAMPSOURCE
 set y [expr {$next_y - 1.5}]
 
 # group: gate pull-up and the leakage sink's PMOS mirror
-# MTOPSENSE, two units of M5's size on Z; MPULLUPDIODE and MPULLUP's four blocks; MLEAKPDIODE and
+# MTOPSENSE, one unit of M5's on Z; MPULLUPDIODE and MPULLUP's four blocks; MLEAKPDIODE and
 # MLEAKPMIRROR. One n-well on VIN.
 puts "layout: gate pull-up"
 set tap_y $y
@@ -531,7 +531,7 @@ set nets {
     MLEAKPDIODE  {LEAKP VIN LEAKP}
     MLEAKPMIRROR {LEAKP VIN SINKGATE}
 }
-foreach name {MTOPSENSE MTOPSENSE MPULLUPDIODE MPULLUP MPULLUP MPULLUP MPULLUP MLEAKPDIODE MLEAKPMIRROR} {
+foreach name {MTOPSENSE MPULLUPDIODE MPULLUP MPULLUP MPULLUP MPULLUP MLEAKPDIODE MLEAKPMIRROR} {
     set inst ${name}_$placed($name)
     set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
     lassign [dict get $nets $name] g s d
@@ -620,7 +620,7 @@ foreach {name -} $nets {set tallest [expr {max($tallest, [w $name])}]}
 set next_y [channel nmos2_bottom [expr {$gy - $tallest - 0.5}] \
     {VSS VOUT LIMSENSE LIMIT TOPERR TOPCLAMP TOPLIMIT PULLUP COPY SINKGATE LEAK LEAKP SENSEREP VBNA SINKSOURCE}]
 set x $row_x0
-foreach name {MLIMITDIODE MLIMITMIRROR MTOPREF MTOPREF MTOPREF MTOPREF MTOPLIMIT MTOPLIMIT MTOPLIMIT
+foreach name {MLIMITDIODE MLIMITMIRROR MTOPREF MTOPREF MTOPLIMIT MTOPLIMIT MTOPLIMIT
         MTOPLIMIT MTOPLIMIT MTOPLIMIT MTOPDRIVE MTOPCLAMP1 MTOPCLAMP2 MCOPYDIODE MCOPYMIRROR MLEAKDIODE
         MLEAKMIRROR MSENSEREPDIODE MSENSEREPSINK MLEAKSINK} {
     set inst ${name}_$placed($name)

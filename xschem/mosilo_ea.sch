@@ -98,22 +98,22 @@ T {about 5.5 kohm trims the mirror noise and keeps M1 saturated at the largest t
 
 T {stage 2} 300 -640 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -560 0 1 {name=M5
-W=8
+W=4
 L=2
 nf=1
-mult=1
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -560 0 1 {name=l27 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 380 -590 0 0 {name=l28 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 380 -560 0 0 {name=l29 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 380 -530 0 0 {name=l30 sig_type=std_logic lab=Z}
-T {lvt, W 8 keeps Z above M6's saturation at 7 uA and ss_cold} 220 -610 0 0 0.25 0.25 {}
+T {lvt, W 8 keeps Z above M6's saturation at 7 uA and ss_cold; two units of 4 um, as drawn} 220 -610 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -560 0 0 {name=M7
-W=8
+W=4
 L=2
 nf=1
-mult=1
+mult=2
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -560 0 0 {name=l31 sig_type=std_logic lab=Z}
@@ -384,11 +384,11 @@ C {devices/lab_pin.sym} 3900 -270 0 1 {name=l1013 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3880 -300 0 0 {name=l1014 sig_type=std_logic lab=VSS}
 T {about 370 kohm holds the gate at VSS, 190 ns with CRELEASE} 3940 -310 0 0 0.25 0.25 {}
 T {gate pull-up at the top of X} 1000 500 0 0 0.4 0.4 {}
-T {MTOPSENSE copies M5's current and MTOPREF sets 1.33 times M8's, so TOPERR rises only when M7 has left
+T {MTOPSENSE copies half of M5's current and MTOPREF 1.33 times half of M8's, so TOPERR rises only when M7 has left
 saturation with X at its top. CTOP integrates the difference, MTOPCLAMP1/2 stop its wind-up, and MTOPDRIVE
 (capped by MTOPLIMIT) feeds MPULLUPDIODE, whose 80-fold mirror MPULLUP lifts G toward VIN against M9's leakage.} 1000 530 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 660 0 0 {name=MTOPSENSE
-W=8
+W=4
 L=2
 nf=1
 mult=1
@@ -398,19 +398,19 @@ C {devices/lab_pin.sym} 1080 660 0 0 {name=l3001 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1120 630 0 1 {name=l3002 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 660 0 1 {name=l3003 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 690 0 1 {name=l3004 sig_type=std_logic lab=TOPERR}
-T {a copy of M5} 1160 650 0 0 0.25 0.25 {}
+T {one of M5's two units: half its current, half the load on Z} 1160 650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MTOPREF
 W=2
 L=4
 nf=1
-mult=4
+mult=2
 model=nfet_01v8
 spiceprefix=X}
 C {devices/lab_pin.sym} 1080 800 0 0 {name=l3005 sig_type=std_logic lab=VBNA}
 C {devices/lab_pin.sym} 1120 770 0 1 {name=l3006 sig_type=std_logic lab=TOPERR}
 C {devices/lab_pin.sym} 1120 800 0 1 {name=l3007 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1120 830 0 1 {name=l3008 sig_type=std_logic lab=VSS}
-T {four VBNA units: 1.33 times M8} 1160 790 0 0 0.25 0.25 {}
+T {two VBNA units: 1.33 times M8 against the half copy} 1160 790 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 940 0 0 {name=CTOP model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 910 0 1 {name=l3009 sig_type=std_logic lab=TOPERR}
 C {devices/lab_pin.sym} 1100 970 0 1 {name=l3010 sig_type=std_logic lab=VSS}
