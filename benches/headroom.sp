@@ -25,7 +25,7 @@ ex x_copy 0 xdut.xcore.xamplifier.x 0 1
 xm8 x_copy gate8_copy 0 0 sky130_fd_pr__nfet_01v8 L=4 W=2 nf=1 mult=3 m=3
 evbpa vbpa_copy 0 xdut.xcore.xamplifier.vbpa 0 1
 etail tail_copy 0 xdut.xcore.xamplifier.tail 0 1
-xmtail tail_copy vbpa_copy vin vin sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 mult=8 m=8
+xmtail tail_copy vbpa_copy vin vin sky130_fd_pr__pfet_01v8 L=4 W=8 nf=1 mult=8 m=8
 
 .control
 set num_threads=1
