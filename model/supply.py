@@ -14,7 +14,7 @@ PATHS = {
     "stage 2 mirror": ["z", "x"],
     "stage 1 tail": ["y", "diode1"],
     "bias lines": ["vbna", "vbp", "gate8"],
-    "divider": ["fb"],
+    "feedback node": ["fb"],
 }
 
 
