@@ -4,9 +4,13 @@ Design review of mosilo
 The plan was reviewed before design work by hand calculation, and a second review of the plan added one case (S1).
 The first circuit on transistors was then reviewed by running its benches at the corners and at crossings of the
 specification's ranges (V1 to V7), and the mended circuit was given to a reviewer who had no part in it (W rows).
+The circuit signed off at tt, ss_cold and ff_hot was reviewed again at the crossings and in its model and tests (H rows),
+and the plan's next steps (the crossings, the fast load-step path, the drawn regulator, the enable mode) by reading
+and hand calculation (F rows).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it.
-A run named here is a bench of ``signoff/mosilo.toml``: "the final CI run" simulates the extracted amplifier with the other blocks
-as schematics, "the crossings" are ``make crossings`` on the schematics, and a scratch run says so.
+A run named here is a bench of ``signoff/mosilo.toml`` or ``signoff/mosilo_crossings.toml``: "the final CI run" simulates the
+extracted amplifier with the other blocks as schematics in both, "the crossings" of the W rows were a sweep of the schematics
+outside CI that the crossings configuration has since replaced, and a scratch run says so.
 The failing cases quote the run that found them, on the circuit of that time.
 "Open" means that the run shows the fault today and the row stands in ``signoff/pending``.
 
@@ -23,17 +27,17 @@ The failing cases quote the run that found them, on the circuit of that time.
      - At 1.62 V, -10 C and 5 mA, standard pfet_01v8 devices need so much gate drive that X falls below ground, and a standard pair at 0.6 V common mode puts its tail above VIN.
      - blocker
      - The input pair, the follower (own n-well at its source), the stage-2 mirror M5/M7 and the pass device are pfet_01v8_lvt.
-     - startup, line and load at ss_cold, 0.1 and 5 mA, in the final CI run: 1.1998 V, 0.103 mV/V, 0.010 mV/mA; sf, 1.62 V, -10 C in the crossings (W1).
+     - startup, line and load at ss_cold, 0.1 and 5 mA, in the final CI run: 1.1998 V, 0.156 mV/V, 0.005 mV/mA; sf_cold_low in the crossings (W1, H2).
    * - R2
      - Returning Cm1 through the first stage's mirror puts a pole near the unity-gain frequency, and the closed loop has right-half-plane poles at 0.1 and 5 mA.
      - blocker
      - Stage 2 does not invert: M6 drives the PMOS mirror M5/M7 into X, M8 sinks at X, and Cm1 runs from VOUT to Y. FB drives the pair device on the mirror's diode side.
-     - loop at 0.1, 0.3, 1, 3 and 5 mA at every corner, extracted, in the final CI run: lowest 52.4 deg at tt, 52.4 at ss_cold, 50.8 at ff_hot.
+     - loop at 0.1, 0.3, 1, 3 and 5 mA at every corner, extracted, in the final CI run: lowest 50.1 deg at tt, 51.6 at ss_cold, 47.4 at ff_hot.
    * - R3
      - With only the divider's 1 uA the pass device's gm is below gm1 + gm2, so the regulator cannot settle with no load.
      - blocker
      - The tail and the stage-2 current follow the load through a sense copy of the pass device, so with no load the unity-gain frequency falls with the pass device's gm. A res_high_po minimum load of about 25 uA keeps the pass device's gm ahead with no load (V1).
-     - iq at every corner settles; row ``phase_margin_noload`` since V1: 51.8, 72.8 and 49.0 deg at tt, ss_cold and ff_hot, extracted, in the final CI run.
+     - iq at every corner settles; row ``phase_margin_noload`` since V1: 49.1, 52.3 and 43.5 deg at tt, ss_cold and ff_hot, extracted, in the final CI run.
    * - R4
      - A Tian probe opens only the outer loop, so a regulator whose inner loops have right-half-plane poles can still read a large margin.
      - major
@@ -43,17 +47,17 @@ The failing cases quote the run that found them, on the circuit of that time.
      - lvt pair mismatch with 20 um^2 devices gives an output sigma of about 7 mV, so one of 30 samples often leaves 1.2 V +- 24 mV.
      - major
      - The pair is 50/2 um (100 um^2 each).
-     - accuracy, 30 samples at every corner, 0.1 and 5 mA, extracted, in the final CI run: 1.193 to 1.209 V over the three corners; 200 samples at tt outside CI: 1.1879 to 1.2112 V.
+     - accuracy, 30 samples at every corner, 0.1 and 5 mA, extracted, in the final CI run: 1.192 to 1.207 V over the three corners; 200 samples at tt outside CI: 1.1873 to 1.2120 V.
    * - R6
      - A 10 pF bypass capacitor makes R1 Cbp 7.5 us at ss_cold, which pushes start-up settling past 50 us.
      - major
      - Cbp is 49 x 49 um (4.8 pF), so R1 Cbp is 3.5 us at ss_cold.
-     - startup at every corner, 0.1 and 5 mA, trim 0000, in the final CI run: 19.7 us at tt, 23.3 us at ss_cold, 16.8 us at ff_hot.
+     - startup at every corner, 0.1 and 5 mA, trim 0000, in the final CI run: 19.9 us at tt, 23.7 us at ss_cold, 18.2 us at ff_hot.
    * - R7
      - A 10 MHz follower pole against an 8 pF pass gate needs more gm than 16 uA gives.
      - major
      - The follower pole is carried in the margin. The follower takes a fixed 16 uA plus a 120th of the load current from a diode-connected slice of the pass array.
-     - loop at 5 mA at every corner, extracted, in the final CI run: 50.8 deg or more.
+     - loop at every load and corner, extracted, in the final CI run: 47.4 deg or more.
    * - R8
      - An ideal current sink drives VOUT below ground during start-up, and an NMOS sink changes its current with the corner.
      - minor
@@ -63,7 +67,7 @@ The failing cases quote the run that found them, on the circuit of that time.
      - Thermal noise rises by 2 to 2.7 dB at 110 C, which leaves little room under 40 nV/rtHz at ff_hot.
      - minor
      - The tail and the stage-2 current rise with the load, which lowers the amplifier's noise where the row judges it.
-     - noise at every corner, extracted, in the final CI run: 29.0 nV/rtHz at tt, 29.0 at ss_cold, 32.3 at ff_hot.
+     - noise at every corner, extracted, in the final CI run: 27.0 nV/rtHz at tt, 27.8 at ss_cold, 30.1 at ff_hot.
    * - R10
      - Steps of 8 kohm in the lower leg give 6.6 to 9.6 mV and a range of about -58 to +62 mV.
      - minor
@@ -88,7 +92,7 @@ The failing cases quote the run that found them, on the circuit of that time.
      - At ss, 1.62 V and 110 C the noise bench read 40.4 nV/rtHz against 40.
      - major
      - The cap on the sense current rose from 4 to 5 units, so the tail and the second stage carry more current at 5 mA, and the lvt mirror leaves the room for it.
-     - noise at both supply and temperature ends of every corner, row ``noise_1m_crossings``, extracted, in the final CI run: 25.0 to 37.7 nV/rtHz.
+     - noise at both supply and temperature ends of every corner, row ``noise_1m_crossings``, extracted, in the final CI run: 23.0 to 35.4 nV/rtHz.
    * - V4
      - The loop bench read the gate break modulo 360 deg, its step check passed a ring falling four times in 10 us, and MSENSE's gate stayed on the driving side of the gate break.
      - major
@@ -113,27 +117,27 @@ The failing cases quote the run that found them, on the circuit of that time.
      - At sf, 1.62 V, -10 C and 5 mA X sat at 21 mV, so M8 left saturation: load regulation 0.49 mV/mA, line 6.45 mV/V, margin 31.8 deg, PSRR 16.3 dB and noise 49.7 nV/rtHz.
      - blocker
      - The pass device is 2.4 mm (0.84 V of gate drive there), the follower 600/1 um, and MDIODE a 120th of the pass array, so the follower carries half the current at 5 mA.
-     - the benches at sf, 1.62 V, -10 C in the crossings run of the design notes.
+     - the benches at sf_cold_low in the final CI run of the crossings: line 0.350 mV/V, load 0.037 mV/mA, lowest margin 49.4 deg, PSRR 29.6 dB, noise 28.8 nV/rtHz; H2 keeps M8's headroom open.
    * - W2
      - At fs, 1.98 V, 110 C G stopped 37 mV below VIN, the pass device leaked 125 uA there against a sink sized at VSG 0, the no-load output sat at 1.205 to 1.211 V and start-up at 0.1 mA peaked at 1.326 V with high resistors.
      - major
-     - The sink is 9 replica copies, 1.1 times the pass leakage at VSG 0, for 107.6 uA at ff_hot with the drawn amplifier; 11 copies broke the 120 uA row there. The rest stays open.
-     - iq at every corner; the crossings run. Open in ``signoff/pending`` at fs, 1.98 V, 110 C: 197 uA with no load, load regulation of 0.53 mV/mA, line regulation of 1.9 to 2.9 mV/V, and a start-up peak at 0.1 mA of 1.36 V.
+     - The sink is 9 replica copies, 1.1 times the pass leakage at VSG 0, for 107.6 uA at ff_hot with the drawn amplifier; 11 copies broke the 120 uA row there. H1 replaced it.
+     - iq at every corner and crossing. H1 replaced this sink; the no-load current at fs, 1.98 V, 110 C stays open in ``signoff/pending`` (H1).
    * - W3
      - The current limit's clamp conducted at 5 mA at the hot crossings with high resistors, closing a local loop around X and G and adding the limit mirror's noise: 44.5 nV/rtHz.
      - major
      - The limit's reference is a VBP current source (MLIMITREF), so LIMIT stays at VIN until the sense current reaches it, in place of a resistor whose drop grew with the load.
-     - scratch runs of netlists equal to the final schematics at ff and fs, 1.98 V, 110 C with high resistors: noise 39.1 and 39.8 nV/rtHz, load 0.052 mV/mA at ff.
+     - noise and load at fs_hot_high_rhigh in the final CI run of the crossings: 37.7 nV/rtHz and 0.046 mV/mA. ff, 1.98 V, 110 C with high resistors is no corner of either configuration; scratch runs there gave 39.1 nV/rtHz on the circuit before the crossings' fixes, not repeated since.
    * - W4
      - The foldback took the limit under 5 mA at hot crossings with high resistors, so a constant-current load latched VOUT near 40 mV after a short.
      - major
      - The foldback is gone. The release overshoot it was there for is taken at VOUT by a release clamp (MRELEASE, kicked through CRELEASE by a fast rise of VOUT).
      - overload at every corner and crossing; a short released into a 5 mA constant-current sink, run outside the sign-off, recovers at tt, ss_cold, ff_hot and at ff and fs, 1.98 V, 110 C with high resistors.
    * - W5
-     - The loop saturates in dropout: at ff, 1.98 V, -10 C VOUT reached 1.346 V after a dip to 1.0 V, and a 1 us recovery ramp gives 1.5 to 1.6 V. On the final circuit the 1 us ramp gives 1.43 to 1.57 V.
+     - The loop saturates in dropout: at ff, 1.98 V, -10 C VOUT reached 1.346 V after a dip to 1.0 V, and a 1 us recovery ramp gives 1.5 to 1.6 V. On the circuit before the crossings' fixes the 1 us ramp gave 1.43 to 1.57 V (scratch runs, not repeated since).
      - major
      - Not fixed at the cause. The amplifier wakes only once VIN has reached about 1.3 V, because the bias's standard PMOS need 1.2 V there; an lvt bias line woke it earlier but broke the current limit. The row's 10 us ramp passes at every corner and crossing.
-     - dropout at every corner and crossing: 1.289 V at ff, 1.98 V, -10 C, the highest. The 1 us ramp is not a row.
+     - dropout at every corner and crossing in the final CI runs: 1.291 V at ss_cold, the highest, and 1.282 V at ff_cold_high. The 1 us ramp is not a row.
    * - W6
      - The release of a short peaked at 1.32 to 1.37 V at the hot skew crossings.
      - minor
@@ -144,3 +148,58 @@ The failing cases quote the run that found them, on the circuit of that time.
      - minor
      - Not fixed. With the sharp limit the peak is 50 to 123 mA for up to 3.5 us; the settled current is 10 to 16 mA. No row judges the peak.
      - a short from a 5 mA constant-current sink, run outside the sign-off.
+   * - H1
+     - At fs, 1.98 V, 110 C the pass gate stopped 30 to 40 mV short of VIN: start-up at 0.1 mA peaked at 1.364 V, line regulation read 2.45 mV/V, load regulation 0.570 mV/mA, and the regulator drew 202 uA with no load.
+     - major
+     - A slow pull-up takes G to VIN once X is at its top (MTOPSENSE against MTOPREF at TOPERR, MTOPDRIVE into the 80:1 mirror MPULLUPDIODE, MPULLUP), and a sink held at the pass gate's edge (MGATECOPY against MREPLICA, MLEAKSINK) replaces the replica sink; MSENSEREP takes MSENSE's leakage out of VBNA. The no-load current stays above 120 uA after three recorded attempts, since the pass array alone leaks 85 uA there. Open.
+     - iq, loop, line, load and startup at fs_hot_high_rlow and fs_hot_high_rhigh in the final CI run of the crossings: line 0.372 and 0.342 mV/V, load 0.033 and 0.046 mV/mA, start-up peak 1.200 V, no-load margin 42.6 and 49.7 deg. Open in ``signoff/pending``: 130.0 and 122.3 uA with no load.
+   * - H2
+     - At sf, 1.62 V, -10 C and 5 mA X sat at 0.105 V against M8's saturation voltage of 0.162 V: loop gain at 5 mA fell from 83.7 to 62.9 dB and line regulation read 1.0056 mV/V.
+     - major
+     - Partly fixed. MDIODE is a 240th of the pass array, which lowers the follower's source-gate voltage by 29.5 mV at 5 mA; X rises from 0.112 to 0.141 V and M8's Vds - Vdsat from -40.7 to -11.5 mV (extracted). Shorter or wider M8 units gave up to 30 mV more but cost the PSRR or the no-load margin at ff, 1.98 V, -10 C (design notes, four attempts). M8 stays 11.5 mV short of saturation there, so its row is a stretch row.
+     - headroom at every corner and crossing in both configurations, rows ``tail_headroom`` (judged, 65.3 mV at sf_cold_low the least) and ``stage2_headroom`` (printed, -11.5 mV at sf_cold_low); line 0.350 mV/V, margin 49.4 deg and noise 28.8 nV/rtHz at sf_cold_low in the final CI run of the crossings.
+   * - H3
+     - At 1.62 V, 110 C, 5 mA with high passives the noise read 40.43 nV/rtHz at ff and 40.86 at fs.
+     - major
+     - The pair's body is on VIN, the first stage's mirror is 18/3 um with R3 and R4 of 6 um and R6 of 8 um, MTAIL and MLOCALP are 8/4 um units, and the bias core runs in weak inversion, so its current falls as 1/R instead of 1/R^1.6.
+     - noise at every crossing in the final CI run of the crossings: 39.2 nV/rtHz at fs_hot_low, 38.0 at ff_hot_low, the highest.
+   * - H4
+     - The loop bench read the gate break 414 to 419 deg, a full turn above its principal value, so that break dropped out of ``pm_deg``.
+     - major
+     - Each break's margin is read on the principal branch, -180 to 180 deg. Two stand-ins whose plant has a double right-half-plane pole, one with the gate break lower and one with the feedback break lower, test it.
+     - loop at every corner and crossing in the final CI runs; ``tests/test_benches.py`` with ``loop_gate_turn`` and ``loop_feedback_turn`` in ``tests/cases/``.
+   * - H5
+     - The model's 2 dB check at 1 MHz does not catch a model with gm8 doubled, Cm1 doubled or RF a tenth; only gm6 halved fails it.
+     - major
+     - Not built yet: the model's rows over 1 kHz to 3 MHz and against the loop bench's margin, the hand pole estimates, a planted slip in its equations and the known-answer tests are the next part of the work.
+     - none yet; the model bench at tt, ss_cold and ff_hot still judges only the 2 dB row (0.07 to 0.11 dB in the final CI run).
+   * - H6
+     - One phase-margin test asserts nothing, one reference-resistor noise test checks a value against itself, the accuracy, bias start, line, load, PSRR and trim benches have no stand-in with a known answer, and the line bench takes an absolute value.
+     - minor
+     - Not built yet, but for two parts made here: a failed operating point now fails every bench that checks one, and the loop bench has stand-ins in both orders (H4) and for a step with a same-sign bump.
+     - ``make test`` for the parts built; the rest none yet.
+   * - F1
+     - A class-B load-step path with N = 30 and Cs = 1 pF idles near 48 nA a device and needs 0.17 to 0.25 V of source swing to turn on, so a 100 ns step from 0.1 to 5 mA still droops 0.2 to 0.26 V.
+     - blocker
+     - Not built yet: the fast load-step path is not in the design. Its inverter ahead of each output device and its turn-on budget come with it.
+     - none yet; a load-step bench with 100 ns and 1 us edges comes with the path.
+   * - F2
+     - The follower holds G against the path after 9 to 25 ns, and current pushed into G on release only raises M9's current.
+     - blocker
+     - Not built yet, as F1. The path is to act on X, with its charge budget Cm2 dX + C_G dG + I_pullup t, and stay off until the regulator is in regulation.
+     - none yet; startup, dropout and overload with the path in place come with it.
+   * - F3
+     - With one side of the path conducting, its own loop through G and VOUT crosses unity at 60 to 195 MHz with -40 to +40 deg of margin.
+     - major
+     - Not built yet, as F1. A margin row of 45 deg with one side held on comes with the path.
+     - none yet; a loop bench variant with one side held on comes with the path.
+   * - F4
+     - With no load only the divider and the minimum load (20 to 28 uA) take the pass current while the array leaks about 66 uA at VSG 0 at fs, 1.98 V, 110 C, which a criterion at 0.1 mA misses.
+     - blocker for the crossings
+     - As H1: the crossings judge the no-load case, G reaches VIN, and the edge-held sink takes the leakage. The no-load current stays open, as H1.
+     - iq, loop and startup at fs_hot_high_rlow and fs_hot_high_rhigh with no load in the final CI run of the crossings, as H1.
+   * - F5
+     - The leakage replica and its diode conduct whatever EN does, and the pass device leaks 24 to 66 uA through the discharge switch.
+     - minor
+     - Not built yet: the enable mode is not in the design, and mosilo has no EN pin.
+     - none yet; a shutdown bench at every corner comes with the mode.
