@@ -2,7 +2,7 @@
 
 mosilo is a capacitor-less, low-noise LDO regulator on SKY130 that supplies the LC oscillator of a clock PLL. It makes 1.2 V from a 1.62 to 1.98 V input for loads of 0.1 to 5 mA beside 22 pF of on-chip MIM capacitance. A PMOS pass device is driven by a three-stage error amplifier with nested Miller compensation. The current source of the amplifier's second stage (M8) takes its bias through a resistor (RF) and the first stage's signal through a capacitor (CF), so the bias line's noise is low-pass filtered and the second stage pushes and pulls above the RC corner.
 
-The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at a small fraction of its currents at 5 mA, and the pass device's gm stays ahead of the first two stages, as nested Miller compensation needs. A res_high_po minimum load of about 25 uA fixes the pass current with no load, and a sink that tracks the pass device's leakage takes over at hot, fast corners. A current limit compares a 2400th of the pass current with a current from the bias and lifts the second stage's output once the pass current passes 9 to 18 mA, depending on the corner. When a short releases, that current charges the 22 pF load in nanoseconds, faster than any loop, so a release clamp at VOUT, kicked on through a small capacitor by the fast rise, takes it until the loop has turned the pass device down.
+The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at a small fraction of its currents at 5 mA, and the pass device's gm stays ahead of the first two stages, as nested Miller compensation needs. A res_high_po minimum load of about 25 uA fixes the pass current with no load. At hot, fast corners, where the pass device leaks more than that with its gate near VIN, a slow pull-up takes the gate to VIN once the second stage's output is at its top, and a sink held at the gate's edge takes the rest of the leakage from VOUT. A current limit compares a 2400th of the pass current with a current from the bias and lifts the second stage's output once the pass current passes 9 to 18 mA, depending on the corner. When a short releases, that current charges the 22 pF load in nanoseconds, faster than any loop, so a release clamp at VOUT, kicked on through a small capacitor by the fast rise, takes it until the loop has turned the pass device down.
 
 ```
  VREF (0.6 V, 1 kohm)                                          VIN
@@ -24,52 +24,82 @@ The amplifier's tail and second-stage currents follow the load. A sense copy of 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, which runs `signoff run signoff/mosilo.toml` and `signoff run signoff/mosilo_ea.toml`. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low). The rows marked "model" come from the Python model, whose parameters the `model` bench takes from block simulations at the same corner. Rows marked * are the project's own; the others are the specification's. Both sign-offs end in SIGNOFF PASS. The drawn amplifier has zero DRC errors and an LVS match on 34,855 um2, and the three planted faults are caught. The misses at one crossing of the specification's ranges, outside both configurations, stay listed in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics.
+
+| Configuration | Judges | Verdict | Time on 8 cores |
+|---|---|---|---|
+| `signoff/mosilo.toml` | the specification's rows, the model and two planted faults at tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low) | SIGNOFF PASS | 171 s |
+| `signoff/mosilo_ea.toml` | the drawn amplifier: DRC, LVS, its DC gain and one planted fault | SIGNOFF PASS | 17 s |
+| `signoff/mosilo_crossings.toml` | the specification's transistor rows and the project's own at eleven crossings of its ranges (table below) | SIGNOFF OPEN | 251 s |
+
+The crossings configuration is open on one row only: with no load at fs, 1.98 V, 110 C the regulator draws 130.0 uA with low passives and 122.3 uA with high passives, against the project's own 120 uA. The pass array alone leaks 85 uA there. The row stands in `signoff/pending` with three recorded attempts in `signoff/attempts/`.
+
+The rows marked "model" come from the Python model, whose parameters the `model` bench takes from block simulations at the same corner. Rows marked * are the project's own; the others are the specification's. The drawn amplifier has zero DRC errors and an LVS match on 48,474 um2, and the three planted faults are caught.
 
 The datasheet, `doc/datasheet.md`, gives the same figures as minimum, typical and maximum, with the plots, the model's noise sources and supply paths, and how to use the trim.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Netlist, run |
+| Figure | Limit | tt | ss_cold | ff_hot | Crossings, worst |
 |---|---|---|---|---|---|
-| Output after start-up, 0.1 and 5 mA (V) | 1.176 to 1.224 | 1.1998 | 1.1998 | 1.1997 to 1.2000 | extracted amplifier, sign-off run |
-| Start-up settling to 1% (us) | 50 or less | 18.8 to 19.7 | 22.4 to 23.3 | 16.1 to 16.8 | extracted amplifier, sign-off run |
-| Start-up peak (V) | 1.3 or less | 1.200 | 1.200 | 1.200 | extracted amplifier, sign-off run |
-| Output noise at 1 MHz, 5 mA (nV/rtHz) | 40 or less | 29.0 | 29.0 | 32.3 | extracted amplifier, sign-off run |
-| Noise at both supply and temperature ends (nV/rtHz)* | 40 or less | 26.1 to 34.8 | 28.0 to 37.7 | 25.0 to 32.8 | extracted amplifier, sign-off run |
-| Noise drop from the RC network (dB) | 3 or more | 4.0 |  |  | extracted amplifier, sign-off run |
-| Phase margin, 0.1 to 5 mA (deg) | 45 or more | 52.4 to 67.7 | 52.4 to 66.5 | 50.8 to 64.7 | extracted amplifier, sign-off run |
-| Phase margin with no load (deg)* | 30 or more | 51.8 | 72.8 | 49.0 | extracted amplifier, sign-off run |
-| PSRR at 100 kHz, 5 mA (dB) | 20 or more | 31.5 | 29.8 | 32.2 | extracted amplifier, sign-off run |
-| Line regulation (mV/V) | 1 or less | 0.097 to 0.131 | 0.019 to 0.103 | 0.050 to 0.350 | extracted amplifier, sign-off run |
-| Load regulation (mV/mA) | 0.3 or less | 0.005 | 0.010 | 0.051 | extracted amplifier, sign-off run |
-| Output under mismatch, 30 samples (V) | 1.176 to 1.224 | 1.193 to 1.208 | 1.193 to 1.208 | 1.194 to 1.209 | extracted amplifier, sign-off run |
-| Quiescent current (uA) | 60 or less | 48.1 |  |  | extracted amplifier, sign-off run |
-| Quiescent current at every corner (uA)* | 120 or less | 48.1 | 41.7 | 108.4 | extracted amplifier, sign-off run |
-| Trim step (mV) | 4 to 12 | 6.5 to 9.5 | 6.5 to 9.5 | 6.5 to 9.4 | extracted amplifier, sign-off run |
-| Bias start-up time (us) | 20 or less | 8.9 | 9.8 | 8.1 | extracted amplifier, sign-off run |
-| Bias master current (uA) | 0.1 or more | 1.00 | 0.79 | 1.42 | extracted amplifier, sign-off run |
-| Current into a 0.2 ohm short (mA)* | 25 or less | 12.0 | 10.4 | 16.0 | extracted amplifier, sign-off run |
-| Output after a short releases (V)* | 1.3 or less | 1.200 | 1.200 | 1.200 | extracted amplifier, sign-off run |
-| Output after a dip to 1.0 or 0.8 V (V)* | 1.3 or less | 1.200 to 1.262 | 1.200 to 1.295 | 1.205 to 1.233 | extracted amplifier, sign-off run |
-| Amplifier DC gain, INN to G, 0.1 and 5 mA (dB)* | 70 or more | 75.8 to 77.6 | | | extracted amplifier alone, its sign-off run |
-| Model against transistor .noise at 1 MHz, 5 mA (dB) | 2 or less | 0.14 | 0.17 | 0.22 | model and extracted amplifier, sign-off run |
-| Integrated noise, 1 kHz to 10 MHz, 5 mA (uVrms) | none | 109.4 | 94.2 | 133.2 | model, sign-off run |
-| Output noise at 1 MHz, 5 mA (nV/rtHz) | | 28.5 | 28.4 | 31.5 | model, sign-off run |
-| Phase margin at 0.1 and 5 mA (deg) | | 68.6, 56.1 | 67.4, 55.4 | 66.3, 55.8 | model, sign-off run |
-| PSRR at 100 kHz, 5 mA (dB) | | 31.2 | 29.7 | 31.8 | model, sign-off run |
+| Output after start-up, 0.1 and 5 mA (V) | 1.176 to 1.224 | 1.1998 | 1.1998 | 1.1998 | 1.1996 to 1.2001 |
+| Start-up settling to 1% (us) | 50 or less | 19.0 to 19.9 | 22.7 to 23.7 | 16.6 to 18.2 | 26.1, fs_hot_high_rhigh |
+| Start-up peak (V) | 1.3 or less | 1.200 | 1.200 | 1.200 | 1.200 |
+| Output noise at 1 MHz, 5 mA (nV/rtHz) | 40 or less | 27.0 | 27.8 | 30.1 | 39.2, fs_hot_low |
+| Noise at both supply and temperature ends (nV/rtHz)* | 40 or less | 24.1 to 32.7 | 25.9 to 35.4 | 23.0 to 31.3 | |
+| Noise drop from the RC network (dB) | 3 or more | 3.6 | | | 2.5 to 5.7, not a row |
+| Phase margin, 0.1 to 5 mA (deg) | 45 or more | 50.1 to 55.2 | 51.6 to 55.7 | 47.4 to 62.0 | 46.1, sf_hot_high |
+| Phase margin with no load (deg)* | 30 or more | 49.1 | 52.3 | 43.5 | 41.9, ff_hot_low |
+| PSRR at 100 kHz, 5 mA (dB) | 20 or more | 31.5 | 29.9 | 32.9 | 29.6, ff_hot_low |
+| Line regulation (mV/V) | 1 or less | 0.122 to 0.150 | 0.067 to 0.156 | 0.075 to 0.119 | 0.372, fs_hot_high_rlow |
+| Load regulation (mV/mA) | 0.3 or less | 0.001 | 0.005 | 0.008 | 0.066, fs_hot_low |
+| Output under mismatch, 30 samples (V) | 1.176 to 1.224 | 1.192 to 1.207 | 1.192 to 1.207 | 1.192 to 1.207 | |
+| Quiescent current (uA) | 60 or less | 48.6 | | | |
+| Quiescent current at every corner (uA)* | 120 or less | 48.6 | 42.2 | 96.6 | 130.0, fs_hot_high_rlow: unmet |
+| Trim step (mV) | 4 to 12 | 6.5 to 9.5 | 6.5 to 9.5 | 6.5 to 9.4 | 6.4 to 9.5 |
+| Bias start-up time (us) | 20 or less | 10.0 | 11.15 | 8.1 | 11.25, sf_cold_low |
+| Bias master current (uA) | 0.1 or more | 1.00 | 0.80 | 1.40 | 0.77, sf_cold_low |
+| Current into a 0.2 ohm short (mA)* | 25 or less | 12.0 | 10.5 | 15.7 | 17.9, sf_hot_high |
+| Output after a short releases (V)* | 1.3 or less | 1.200 | 1.200 | 1.200 | 1.200 |
+| Output after a dip to 1.0 or 0.8 V (V)* | 1.3 or less | 1.200 to 1.255 | 1.200 to 1.291 | 1.200 to 1.221 | 1.282, ff_cold_high |
+| MTAIL's Vsd less Vdsat at 5 mA (mV)* | 0 or more | 333 | 104 | 601 | 65, sf_cold_low |
+| M8's Vds less Vdsat at 5 mA (mV)*, a goal | 0 or more | 546 | 90 | 1066 | -11.5, sf_cold_low: unmet |
+| Amplifier DC gain, INN to G, 0.1 and 5 mA (dB)* | 70 or more | 72.2 to 75.9 | | | |
+| Model against transistor .noise at 1 MHz, 5 mA (dB), model | 2 or less | 0.07 | 0.11 | 0.08 | |
+| Integrated noise, 1 kHz to 10 MHz, 5 mA (uVrms), model | none | 111.6 | 96.0 | 143.5 | |
+| Output noise at 1 MHz, 5 mA (nV/rtHz), model | | 26.8 | 27.4 | 29.8 | |
+| Phase margin at 0.1 and 5 mA (deg), model | | 68.0, 54.0 | 67.2, 54.4 | 69.0, 53.2 | |
+| PSRR at 100 kHz, 5 mA (dB), model | | 31.5 | 29.9 | 32.9 | |
 
-The sign-off's row lines say "met on the schematic" for every row, because the regulator's configuration is of kind `models`. Its notes name only `mosilo_bias`, `mosilo_pass` and `mosilo_divider` as schematics, and each run's netlist holds Magic's extraction of `mosilo_ea`.
+The amplifier's DC gain comes from `signoff/mosilo_ea.toml`, with the amplifier alone and the pass device as its load. The crossings:
 
-Outside CI, `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` gave 1.1879 to 1.2112 V with a sample sigma of 3.9 mV (extracted amplifier). The stretch goals of 25 nV/rtHz and 30 dB of PSRR are not met: 29.0 to 32.3 nV/rtHz, and 29.8 dB at ss_cold.
+| Crossing | Process | VIN (V) | Temperature (C) | Resistors and capacitors | Chosen for |
+|---|---|---|---|---|---|
+| ss_hot_low | ss | 1.62 | 110 | high | noise, headroom |
+| sf_hot_low | sf | 1.62 | 110 | high | noise |
+| ff_hot_low | ff | 1.62 | 110 | high | noise |
+| fs_hot_low | fs | 1.62 | 110 | high | noise |
+| fs_hot_high_rlow | fs | 1.98 | 110 | low | pass leakage with no load |
+| fs_hot_high_rhigh | fs | 1.98 | 110 | high | pass leakage, line regulation |
+| sf_hot_high | sf | 1.98 | 110 | low | phase margin |
+| sf_cold_low | sf | 1.62 | -10 | high | headroom at X (sf is the slowest corner of the lvt PMOS) |
+| ff_cold_high | ff | 1.98 | -10 | low | dropout peak, leakage when cold |
+| tt_passives_low, tt_passives_high | tt | 1.8 | 27 | low, high | the RC corner and the divider |
+
+The sign-off's row lines say "met on the schematic" for every row, because the regulator's configurations are of kind `models`. Their notes name only `mosilo_bias`, `mosilo_pass` and `mosilo_divider` as schematics, and each run's netlist holds Magic's extraction of `mosilo_ea`.
+
+Outside CI, `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` gave 1.1873 to 1.2120 V with a sample sigma of 3.6 mV (extracted amplifier).
+
+The stretch goals of 25 nV/rtHz and 30 dB of PSRR are not met: 27.0 to 30.1 nV/rtHz, and 29.9 dB at ss_cold. The RC network's noise drop is a row at tt only; at the crossings it reads 2.5 dB at sf_hot_high, 2.6 at tt_passives_low and 2.7 at ff_cold_high, below 3 dB, and 3.3 to 5.7 dB at the others (noise bench of the crossings).
 
 ![Output noise at 5 mA and tt, transistors, model and RF shorted](doc/noise.png)
 
 The plot shows the output noise density at 5 mA and tt from the same run: transistor .noise with the extracted amplifier, the model, and the noise bench's deck swept again with RF shorted. `make plots` redraws it with the other plots of the datasheet; see Plots below.
 
-Special cases that no row of the configuration judges at its corners:
+Special cases:
 
-- At fs, 1.98 V and 110 C (`make crossings`, schematics), the pass device leaks about 66 uA with its gate at VIN, and the gate stops 30 to 40 mV short of VIN. The regulator then draws 196.9 uA with no load and sits at 1.22 V, load regulation reads 0.53 mV/mA, line regulation 1.9 to 2.9 mV/V (scratch runs of the line bench on netlists equal to the schematics, since the crossings run has no line bench), and start-up at 0.1 mA peaks at 1.36 V. These stand in `signoff/pending`.
-- Below about 1.3 V of input the bias cannot run, so after a dip VOUT follows VIN until the loop wakes. The dropout peak at ss_cold, 1.295 V, is that wake-up voltage, 5 mV inside its limit. A recovery ramp of 1 us instead of 10 us overshoots to 1.43 to 1.57 V at tt, ss_cold, ff_hot and ff, 1.98 V, -10 C (scratch runs of a dip deck on netlists equal to the schematics, outside the sign-off).
-- A short from a 5 mA constant-current load draws 50 to 123 mA for up to 3.5 us before the limit settles at 10 to 16 mA, because the limit acts through the second stage's output (scratch runs on netlists equal to the schematics at tt, ss_cold, ff_hot and at ff and fs, 1.98 V, 110 C with high resistors, outside the sign-off).
+- With no load at fs, 1.98 V and 110 C the regulator draws 122.3 to 130.0 uA, above the project's own 120 uA, and the pass array alone leaks 85 uA there. The loop keeps control: the gate's pull-up takes G to within about 11 mV of VIN, line regulation reads 0.37 mV/V and the no-load margin 42.6 deg or more.
+- At sf, 1.62 V, -10 C and 5 mA, X sits at 0.141 V and M8 11.5 mV short of saturation; the rows there still hold, with line regulation 0.350 mV/V and a margin of 49.4 deg.
+- Below about 1.3 V of input the bias cannot run, so after a dip VOUT follows VIN until the loop wakes. The dropout peak at ss_cold, 1.291 V, is that wake-up voltage, 9 mV inside its limit. A recovery ramp of 1 us instead of 10 us overshot to 1.43 to 1.57 V on the circuit before the crossings' fixes (scratch runs of a dip deck on netlists equal to the schematics, outside the sign-off, not repeated since).
+- A short from a 5 mA constant-current load drew 50 to 123 mA for up to 3.5 us before the limit settled at 10 to 16 mA, because the limit acts through the second stage's output (scratch runs on the circuit before the crossings' fixes, outside the sign-off, not repeated since).
 - The current limit does not fold back, so a constant-current load of up to the limit starts and recovers from a short.
 
 `doc/design_notes.md` gives the cause of each and what was tried, and `doc/design_review.rst` the review findings with the run that covers each.
@@ -102,7 +132,7 @@ Run the tests, which check the benches' own measurements and then run the whole 
 
 The leaf cells are the xschem schematics in `xschem/` (`mosilo_bias`, `mosilo_ea`, `mosilo_pass`, `mosilo_divider`). `make` writes their netlists to `build/xschem/`. The two levels above them are hand-written in `spice/mosilo.spice`. `mosilo_core` brings out the feedback net (FB_DIV, FB_AMP) and the pass gate (G_AMP, G_PASS) as pairs of ports, so that the loop bench can break both. `mosilo` joins each pair. The amplifier's PASS_GATE port, the gate of its sense devices, joins G_PASS, so the gate break opens the load-following and current-limit loops too.
 
-`make layout` draws `mosilo_ea` with `layout/mosilo_ea.tcl`, a Magic script that places the kit's device generators, into `build/layout/mosilo_ea.gds`. `signoff/mosilo_ea.toml` holds the drawn amplifier to DRC and LVS and to one row of its own, its DC gain from INN to G with the pass device as its load. In `signoff/mosilo.toml` every bench simulates the amplifier's C-only extraction; the other three leaves stay schematic.
+`make layout` draws `mosilo_ea` with `layout/mosilo_ea.tcl`, a Magic script that places the kit's device generators, into `build/layout/mosilo_ea.gds`. `signoff/mosilo_ea.toml` holds the drawn amplifier to DRC and LVS and to one row of its own, its DC gain from INN to G with the pass device as its load. In `signoff/mosilo.toml` and `signoff/mosilo_crossings.toml` every bench simulates the amplifier's C-only extraction; the other three leaves stay schematic.
 
 ![Layout of mosilo_ea](doc/layout.png)
 
@@ -110,7 +140,9 @@ To simulate one bench at one corner while you work, use:
 
     signoff sim signoff/mosilo.toml loop --corner tt
 
-`make crossings` runs the benches on the schematics at the crossings of the specification's ranges (slow and hot at low supply, fast and cold at high supply, the skewed corners hot, passives against transistors), outside CI. `doc/design_notes.md` records its figures.
+To run one bench at one crossing, name the crossings configuration and the crossing:
+
+    signoff sim signoff/mosilo_crossings.toml noise --corner fs_hot_low
 
 ## Benches
 
@@ -130,11 +162,12 @@ Each bench in `benches/` is a plain ngspice deck that feeds VIN from `{vdd}` and
 | trim | step_mv | all 16 codes in one transient, 20 us a code |
 | overload | i_short_ma, peak_v | VOUT shorted through 0.2 ohm for 20 us from 0.1 mA, then released; VOUT must be back within 1% 50 us later |
 | dropout | peak_v | VIN falls in 1 or 2 us to 1.0 or 0.8 V, stays 28 us and ramps back in 10 us, with VREF held at 0.6 V |
+| headroom | m8_headroom_mv, tail_headroom_mv | operating point at 5 mA; copies of M8 and MTAIL held at the amplifier's nets give Vds less Vdsat |
 | amplifier_gain | gain_db | `mosilo_ea` alone with the pass device as its load, at 0.1 and 5 mA |
 
 Transient benches load VOUT with a resistor, which carries no current at 0 V. Small-signal benches use a sink of 5 mA times tanh(VOUT/50 mV), a plain DC sink at 1.2 V that cannot pull VOUT below ground, as no real load can, so the operating point cannot settle there.
 
-The loop bench reads three margins at each load. Each break's margin is read from the loop gain's phase unwrapped from 10 Hz, so a loop past the critical point reads negative. The step margin is the damping of the ring that follows the VREF step, read from the slope of FB and turned into the margin of a second-order loop. The gate break leaves the loop VOUT, Cm1, Y, X, Cm2 closed, so its phase can rise from DC and read above 180 deg; the step judges that loop. `pm_deg` and `pm_noload_deg` are the lowest of the three.
+The loop bench reads three margins at each load. Each break's margin is read from the loop gain's phase at unity gain on the principal branch, -180 to 180 deg, so a loop past the critical point reads negative. The gate break leaves the loop VOUT, Cm1, Y, X, Cm2 closed, whose right-half-plane poles can lift the unwrapped phase by a full turn; the principal branch takes that turn off. The step margin is the damping of the ring that follows the VREF step, read from the slope of FB from its largest peak on and turned into the margin of a second-order loop. A slope that keeps one sign and dies out reads as critically damped. `pm_deg` and `pm_noload_deg` are the lowest of the three.
 
 The startup, loop and psrr benches also leave their curves in their run folders for the plots, written by ngspice's `wrdata` with a header of vector names.
 
@@ -159,11 +192,11 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| CF drawn 3 x 3 um in schematic and layout, so the RC corner moves above 1 MHz | `network_capacitor_too_small.patch` | rc_network, -2.07 dB against 3 |
+| CF drawn 3 x 3 um in schematic and layout, so the RC corner moves above 1 MHz | `network_capacitor_too_small.patch` | rc_network, -2.24 dB against 3 |
 | Trim bit 0's switch driven from the first inverter instead of the second | `trim_switch_wrong_inverter.patch` | trim_step, steps of -9.4 to 27.6 mV |
 | RF drawn a tenth of its length in the layout alone | `network_resistor_too_short.patch` | LVS of `signoff/mosilo_ea.toml`, which compares the merged resistor's length |
 
-The last column quotes `signoff run CONFIG --only faults -v`. The CF fault moves the model too: the `model` bench on a patched copy at tt read 60.2 nV/rtHz at 1 MHz against 28.5 on the clean tree, and its phase margin at 5 mA fell from 56.1 to 47.6 deg, with the model still within 0.06 dB of transistor .noise.
+The last column quotes `signoff run CONFIG --only faults -v`. The CF fault moves the model too: the `model` bench on a patched copy at tt read 55.5 nV/rtHz at 1 MHz against 26.8 on the clean tree, and its phase margin at 5 mA fell from 54.0 to 45.8 deg, with the model still within 0.10 dB of transistor .noise.
 
 ## Plots
 

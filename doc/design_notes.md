@@ -161,7 +161,7 @@ Start-up settled in 16 to 23 us; the peak was 1.200 V or less except at fs, 1.98
 3. MTAIL and MLOCALP are 8/4 um units in the same 8:1 ratio, so MTAIL stays saturated at sf, 1.62 V, -10 C once the tail sits higher.
 4. The bias core runs in weak inversion (M1, M2 and MSTARTSENSE 32/4 um, three resistor segments of 14.8 um), so its current falls only as 1/R. The master current is 1.00 uA at tt as before.
 
-The noise at the worst crossing then read 36.1 nV/rtHz on that branch; with the gate's pull-up and the edge-held sink below it reads 39.1 at fs_hot_low (sign-off run of the crossings). The trade was bound by the RC network's row at tt, because anything that raises stage 1's or stage 2's gain makes VBNA's noise smaller at the output: shorting less of R6 gave -6 nV/rtHz and +10 deg on the schematic, but a noise drop of only 2.2 dB at tt. A 100/2 um pair alone cost the margin at sf, 1.98 V, 110 C (44.0 deg on the schematic), twelve tail units took M1 out of saturation at fs, 1.98 V, 110 C (47 to 50 nV/rtHz), heavier mirror degeneration without M6 to match moved Y off the diode node by 14 to 25 mV, and a mirror of L 1.5 to 2 um raised line regulation at sf, 1.62 V, -10 C to 1.0 mV/V through channel-length modulation.
+The noise at the worst crossing then read 36.1 nV/rtHz on that branch; with the gate's pull-up and the edge-held sink below it reads 39.2 at fs_hot_low (sign-off run of the crossings), 0.8 nV/rtHz inside the limit. The trade was bound by the RC network's row at tt, because anything that raises stage 1's or stage 2's gain makes VBNA's noise smaller at the output: shorting less of R6 gave -6 nV/rtHz and +10 deg on the schematic, but a noise drop of only 2.2 dB at tt. A 100/2 um pair alone cost the margin at sf, 1.98 V, 110 C (44.0 deg on the schematic), twelve tail units took M1 out of saturation at fs, 1.98 V, 110 C (47 to 50 nV/rtHz), heavier mirror degeneration without M6 to match moved Y off the diode node by 14 to 25 mV, and a mirror of L 1.5 to 2 um raised line regulation at sf, 1.62 V, -10 C to 1.0 mV/V through channel-length modulation.
 
 **The loop was lost at fs and 110 C with light load.** The pass array leaks 85 uA at VSG 0 at fs, 1.98 V, 110 C with VOUT at 1.2 V in the sign-off's ngspice mode, more than the 66 uA that scratch runs had given. With no load, the follower M9 carried 7.9 uA at 17.6 mV of source-gate voltage, its source MFOLLOWSOURCE was in triode with 39.3 mV across it, X stood 57 mV below VIN, and G stood 39.4 mV below VIN, where the pass device carried 155.6 uA. The old sink (an eighth-size replica, nine times mirrored) took 127.8 uA, and the rest lifted VOUT to 1.209 V (iq bench, schematic). The sink then set line and load regulation, and the start-up and dropout peaks followed how fast it woke (1.45 and 1.338 V at fs_hot_high_rhigh). The fix has three parts:
 
@@ -178,7 +178,11 @@ At fs_hot_high_rlow with no load G now stands 11.2 mV below VIN, M9 carries 15.7
 3. The edge-held sink at a target of 7/6 of the leakage, kept: 130.0 and 122.3 uA.
 4. The same sink at a target of 9/10 of the leakage, with G about 6 mV below VIN: 120.7 uA, but the no-load step at fs_hot_low became too slow to settle within the loop bench's window.
 
+5. MPULLUP and its diode at L 1 um instead of 0.35 um: 125.9 uA at fs_hot_high_rlow on the schematic, but with the extracted amplifier the no-load step at fs_hot_low no longer rang out within the loop bench's window, and the amplifier grew to 51,749 um2, so L 0.35 um stays.
+
 A fixed sink of 1.3 times the leakage, as the plan proposed, would draw about 150 uA there, because every microamp it sinks must come through the pass device. The rest would need less leakage in M9 (a longer or standard-threshold follower), which the sf, 1.62 V, -10 C stack cannot afford. The row stands in `signoff/pending` with these attempts.
+
+**The gate's pull-up leaks into G at 5 mA when hot.** At fs, 1.62 V, 110 C and 5 mA, MPULLUP (80 units of 2/0.35 um lvt) carries 67 uA at VSG 0 with 0.39 V across it, through drain-induced barrier lowering, while its diode idles at 0.1 nA. PULLUP is then a node of about a gigaohm, and its noise reaches G through MPULLUP's 0.77 mS: 5.8 of the 37.8 nV/rtHz at fs_hot_low (`.noise` with a summary of each device, schematic). The follower carries that leakage at no cost in headroom, since it appears only hot. MPULLUP at L 1 um took 0.3 nV/rtHz off the total and cost the no-load step (attempt 5 above), and a standard-threshold pull-up, 0.3 nV/rtHz too, cost 4.7 deg of no-load margin at fs_hot_high_rlow (schematic), so neither is kept.
 
 **M8 leaves saturation at sf, 1.62 V, -10 C and 5 mA.** The headroom bench reads Vds - Vdsat of M8 and MTAIL through bench-side copies of both devices held at the amplifier's nets. M8 had -39.0 mV there, MTAIL 64.8 mV. Attempts, with the extracted amplifier:
 
