@@ -26,13 +26,13 @@ The amplifier's tail and second-stage currents follow the load. A sense copy of 
 
 Every figure below comes from one run of `.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics.
 
-| Configuration | Judges | Verdict | Time on 8 cores |
+| Configuration | Judges | Verdict | Time of its checks |
 |---|---|---|---|
-| `signoff/mosilo.toml` | the specification's rows, the model and two planted faults at tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low) | SIGNOFF PASS | 171 s |
-| `signoff/mosilo_ea.toml` | the drawn amplifier: DRC, LVS, its DC gain and one planted fault | SIGNOFF PASS | 17 s |
-| `signoff/mosilo_crossings.toml` | the specification's transistor rows and the project's own at eleven crossings of its ranges (table below) | SIGNOFF OPEN | 251 s |
+| `signoff/mosilo.toml` | the specification's rows, the model and two planted faults at tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low) | SIGNOFF PASS | 162 s |
+| `signoff/mosilo_ea.toml` | the drawn amplifier: DRC, LVS, its DC gain and one planted fault | SIGNOFF PASS | 30 s |
+| `signoff/mosilo_crossings.toml` | the specification's transistor rows and the project's own at eleven crossings of its ranges (table below) | SIGNOFF OPEN | 272 s |
 
-The crossings configuration is open on one row only: with no load at fs, 1.98 V, 110 C the regulator draws 130.0 uA with low passives and 122.3 uA with high passives, against the project's own 120 uA. The pass array alone leaks 85 uA there. The row stands in `signoff/pending` with three recorded attempts in `signoff/attempts/`.
+The times are the sum of each configuration's check times in that run, on 8 cores; the whole of `.ci/run`, with the tests and the plots, took 506 s. The crossings configuration is open on one row only: with no load at fs, 1.98 V, 110 C the regulator draws 130.0 uA with low passives and 122.3 uA with high passives, against the project's own 120 uA. The pass array alone leaks 85 uA there. The row stands in `signoff/pending` with three recorded attempts in `signoff/attempts/`.
 
 The rows marked "model" come from the Python model, whose parameters the `model` bench takes from block simulations at the same corner. Rows marked * are the project's own; the others are the specification's. The drawn amplifier has zero DRC errors and an LVS match on 48,474 um2, and the three planted faults are caught.
 
