@@ -156,7 +156,7 @@ The failing cases quote the run that found them, on the circuit of that time.
    * - H2
      - At sf, 1.62 V, -10 C and 5 mA X sat at 0.105 V against M8's saturation voltage of 0.162 V: loop gain at 5 mA fell from 83.7 to 62.9 dB and line regulation read 1.0056 mV/V.
      - major
-     - Partly fixed. MDIODE is a 240th of the pass array, which lowers the follower's source-gate voltage by 29.5 mV at 5 mA; X rises from 0.112 to 0.141 V and M8's Vds - Vdsat from -40.7 to -11.5 mV (extracted). Shorter or wider M8 units gave up to 30 mV more but cost the PSRR or the no-load margin at ff, 1.98 V, -10 C (design notes, four attempts). M8 stays 11.5 mV short of saturation there, so its row is a stretch row.
+     - Partly fixed. MDIODE is a 240th of the pass array, which lowers the follower's source-gate voltage by 29.5 mV at 5 mA; X rises from 0.112 to 0.141 V and M8's Vds - Vdsat from -40.7 to -11.5 mV (extracted). Shorter or wider M8 units gave up to 30 mV more but cost the PSRR or the no-load margin at the fast corners (design notes, five attempts). M8 stays 11.5 mV short of saturation there, so its row is a stretch row.
      - headroom at every corner and crossing in both configurations, rows ``tail_headroom`` (judged, 65.3 mV at sf_cold_low the least) and ``stage2_headroom`` (printed, -11.5 mV at sf_cold_low); line 0.350 mV/V, margin 49.4 deg and noise 28.8 nV/rtHz at sf_cold_low in the final CI run of the crossings.
    * - H3
      - At 1.62 V, 110 C, 5 mA with high passives the noise read 40.43 nV/rtHz at ff and 40.86 at fs.
