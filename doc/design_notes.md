@@ -192,7 +192,7 @@ A fixed sink of 1.3 times the leakage, as the plan proposed, would draw about 15
 4. With the gate's pull-up in place, MDIODE at a 240th of the pass array, kept: M8's headroom at that crossing rises from -40.7 to -11.5 mV and X from 0.112 to 0.141 V, and every row of both configurations still holds (dropout at ss_cold 1.291 V, lowest margin 46.1 deg at sf, 1.98 V, 110 C).
 5. M8 and every 2/4 um unit on VBNA that sets its ratio (MLOCALN, MCOPYN, MTOPREF, MTOPLIMIT) 2.5 or 3 um wide at L 4 um, so every current stays the same: M8's headroom at that crossing rose to +4.2 mV at W 2.5 um (extracted) and +15.2 mV at W 3 um (schematic), with M8's saturation voltage down from 153 to 137 and 127 mV. The no-load step then rang at the hot, fast corners: 28.6 deg at ff_hot_low with W 2.5 um and 29.1 deg at ff_hot with W 3 um (extracted, against 30), so it was not kept.
 
-M8 still sits 11.5 mV short of saturation there at 5 mA, because the no-load damping at the hot, fast corners falls as soon as its saturation voltage does. The headroom row on M8 is therefore printed as a goal, not judged; the rows that its headroom feeds (line regulation, margin, noise) are met there.
+M8 still sits 11.5 mV short of saturation there at 5 mA, because every attempt that lowered its saturation voltage cost the no-load damping or the PSRR at the fast corners. The headroom row on M8 is therefore printed as a goal, not judged; the rows that its headroom feeds (line regulation, margin, noise) are met there.
 
 **The loop bench read the gate break a full turn high.** The gate break leaves VOUT, Cm1, Y, X, Cm2 closed, and its opened loop has right-half-plane poles whose phase lead lifts the unwrapped phase by a full turn before the unity crossing, so it read 414 to 419 deg at light load and dropped out of the lowest margin. Each break's margin is now taken on the principal branch, -180 to 180 deg, and two stand-ins whose plant has a double right-half-plane pole test it with the gate break and the feedback break lower in turn. On the principal branch the gate break reads 53 to 62 deg at light load at most corners, and it is the lowest figure at some.
 
