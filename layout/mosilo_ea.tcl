@@ -255,6 +255,20 @@ proc tap_row {kind x1 x2 y} {
     tap $kind $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
 }
 
+# a row of units in the given order, each wired gate, source, drain from the nets table onto the
+# row's two channels; returns the right edge
+proc unit_row {order nets x gy top bottom} {
+    foreach name $order {
+        set inst ${name}_$::placed($name)
+        set x [expr {[mos $inst $name $x $gy 1] + $::unit_gap}]
+        lassign [dict get $nets $name] g s d
+        gate $inst $top $g
+        sd $inst 0 $bottom $s
+        sd $inst 1 $bottom $d
+    }
+    return $x
+}
+
 # close a PMOS row on VIN: its n-tap row, the tap's stub onto the channel and its n-well
 proc close_vin_row {x tap_y gy chan tallest} {
     tap_row n [expr {$::row_x0 - 1.0}] $x $tap_y
@@ -503,15 +517,8 @@ set nets {
     MCLAMP       {LIMIT CLAMPSOURCE X}
     MLIMITSENSE  {PASS_GATE VIN LIMSENSE}
 }
-foreach name {MCLAMPSOURCE MLIMITREF MCLAMPSOURCE MLIMITREF MLIMITREF MLIMITREF MCLAMPSOURCE
-        MLIMITREF MCLAMPSOURCE MCLAMP MLIMITSENSE} {
-    set inst ${name}_$placed($name)
-    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
-    lassign [dict get $nets $name] g s d
-    gate $inst pmos3_top $g
-    sd $inst 0 pmos3_bottom $s
-    sd $inst 1 pmos3_bottom $d
-}
+set x [unit_row {MCLAMPSOURCE MLIMITREF MCLAMPSOURCE MLIMITREF MLIMITREF MLIMITREF MCLAMPSOURCE
+        MLIMITREF MCLAMPSOURCE MCLAMP MLIMITSENSE} $nets $x $gy pmos3_top pmos3_bottom]
 close_vin_row $x $tap_y $gy pmos3_top MCLAMPSOURCE
 set y [expr {$next_y - 1.5}]
 
@@ -531,14 +538,7 @@ set nets {
     MLEAKPDIODE  {LEAKP VIN LEAKP}
     MLEAKPMIRROR {LEAKP VIN SINKGATE}
 }
-foreach name {MTOPSENSE MPULLUPDIODE MPULLUP MPULLUP MPULLUP MPULLUP MLEAKPDIODE MLEAKPMIRROR} {
-    set inst ${name}_$placed($name)
-    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
-    lassign [dict get $nets $name] g s d
-    gate $inst pmos4_top $g
-    sd $inst 0 pmos4_bottom $s
-    sd $inst 1 pmos4_bottom $d
-}
+set x [unit_row {MTOPSENSE MPULLUPDIODE MPULLUP MPULLUP MPULLUP MPULLUP MLEAKPDIODE MLEAKPMIRROR} $nets $x $gy pmos4_top pmos4_bottom]
 close_vin_row $x $tap_y $gy pmos4_top MTOPSENSE
 set y [expr {$next_y - 1.5}]
 
@@ -620,16 +620,9 @@ foreach {name -} $nets {set tallest [expr {max($tallest, [w $name])}]}
 set next_y [channel nmos2_bottom [expr {$gy - $tallest - 0.5}] \
     {VSS VOUT LIMSENSE LIMIT TOPERR TOPCLAMP TOPLIMIT PULLUP COPY SINKGATE LEAK LEAKP SENSEREP VBNA SINKSOURCE}]
 set x $row_x0
-foreach name {MLIMITDIODE MLIMITMIRROR MTOPREF MTOPREF MTOPLIMIT MTOPLIMIT MTOPLIMIT
+set x [unit_row {MLIMITDIODE MLIMITMIRROR MTOPREF MTOPREF MTOPLIMIT MTOPLIMIT MTOPLIMIT
         MTOPLIMIT MTOPLIMIT MTOPLIMIT MTOPDRIVE MTOPCLAMP1 MTOPCLAMP2 MCOPYDIODE MCOPYMIRROR MLEAKDIODE
-        MLEAKMIRROR MSENSEREPDIODE MSENSEREPSINK MLEAKSINK} {
-    set inst ${name}_$placed($name)
-    set x [expr {[mos $inst $name $x $gy 1] + $unit_gap}]
-    lassign [dict get $nets $name] g s d
-    gate $inst nmos2_top $g
-    sd $inst 0 nmos2_bottom $s
-    sd $inst 1 nmos2_bottom $d
-}
+        MLEAKMIRROR MSENSEREPDIODE MSENSEREPSINK MLEAKSINK} $nets $x $gy nmos2_top nmos2_bottom]
 # RSINK: its top end on the tap (VSS), its lower end on SINKSOURCE
 lassign [resistor RSINK [expr {$x + 0.4}] [expr {$gy + 0.2}]] xt yt xb yb
 vwire metal1 $xt $yt [expr {$tap_y - 0.1}] $stub_width
