@@ -198,6 +198,8 @@ M8 still sits 11.5 mV short of saturation there at 5 mA, because every attempt t
 
 **The loop bench failed a step with a same-sign bump.** With M8 at 2/1 um, the no-load step at tt rose to its peak slope, dipped to -0.45% of it and rose again to a bump of 5% with the same sign before dying out, and the bench stopped on peaks that did not alternate about zero. A slow mode beside the main one makes such a bump without any ring. A slope that stays within the 1% floor of one sign from its largest peak on, and has died out by the end, now reads as critically damped. The window starts at the largest peak, because the edge's feedthrough still pulls the slope negative for the first tens of nanoseconds. A stand-in that sees 30% of the reference step through four slow poles tests it, and the drifting stand-in, whose slope never dies out, still fails.
 
+**The headroom bench's copy of MTAIL lagged the schematic.** The bench reads MTAIL's saturation voltage from a copy held at the amplifier's nets, and that copy stayed at 4/4 um units after the noise fix made MTAIL 8/4 um units. `tests/test_headroom.py`, which compares each copy with the schematic, failed on a clean clone. The copy is now 8/4 um; the tail's margin at sf_cold_low reads 65.3 mV with it.
+
 **A failed operating point passed the benches' own check.** ngspice skips an `if` on a vector that does not exist without a word, so `if abs(v(vout) - 1.2) > 0.05` let a failed `op` through. Each check now reads a copy of v(vout) that starts at -1.
 
 ## Model
