@@ -2,7 +2,9 @@
 .include spice/mosilo.spice
 
 * sources
-.param iload=5m
+* loop_order runs the no-load case last (0), first (1) or alone (2); every order must give the same figures.
+.param iload=5m loop_order=0
+.csparam loop_order={loop_order}
 vin vin 0 {vdd}
 vreference reference_source 0 pwl(0 0.6 1u 0.6 1.01u 0.61)
 rreference reference_source vref 1k
@@ -28,13 +30,28 @@ set wr_singlescale
 set wr_vecnames
 let pm_lowest = 1000
 
+* choose the loads' order
+* Quote each load: set turns a bare number into 0.0001, which would rename the loop gain's files.
+set loads = ( "0.1m" "0.3m" "1m" "3m" "5m" "0" )
+if loop_order = 1
+  set loads = ( "0" "0.1m" "0.3m" "1m" "3m" "5m" )
+end
+if loop_order = 2
+  set loads = ( "0" )
+end
+
 * analysis
-foreach load 0.1m 0.3m 1m 3m 5m 0
+foreach load $loads
   if $load eq 0
     set suffix = _noload_deg
   else
     set suffix = _deg
   end
+
+  * rebuild the circuit at this load
+  * alterparam acts only through reset, which builds the circuit again from the deck and drops the probes'
+  * alters. Each op, ac and tran then solves its operating point from the nodeset, not from the analysis
+  * before, so the loads' order changes no figure.
   alterparam iload = $load
   reset
   * A failed operating point leaves no v(vout), and ngspice skips an if on a missing vector without a
@@ -237,6 +254,8 @@ foreach load 0.1m 0.3m 1m 3m 5m 0
 end
 
 * figures
-echo loop: lowest margin $&pm_lowest
+if pm_lowest < 1000
+  echo loop: lowest margin $&pm_lowest
+end
 .endc
 .end

@@ -38,13 +38,14 @@ if (before_low < 1.188) | (before_high > 1.212)
 end
 
 * input current at 0.1 mA, settled and after the release
-* ngspice gives the input current a negative sign, so a failed measure that keeps its -1 reads as no current.
+* ngspice gives the input current a negative sign. The input must carry at least the load's 0.1 mA, so a failed
+* measure that keeps its 1, or an input that feeds only leakage, stops the run.
 let settled_current = 1
 let released_current = 1
 meas tran settled_current avg i(vin) from=40u to=50u
 meas tran released_current avg i(vin) from=91u to=93u
-if (settled_current ge 0) | (released_current ge 0)
-  echo release: measure failed or no input current
+if (settled_current > -0.1m) | (released_current > -0.1m)
+  echo release: measure failed or input current below the 0.1 mA load
   quit 1
 end
 

@@ -31,6 +31,7 @@ class Run:
     returncode: int
     figures: dict
     log: str
+    directory: Path
 
 
 @pytest.fixture(scope="module")
@@ -52,20 +53,28 @@ def run_bench(tmp_path_factory, report):
     """Run a deck on a stand-in once per module and keep the result."""
     runs = {}
 
-    def run(bench, case):
-        if (bench, case) not in runs:
-            runs[bench, case] = run_deck(bench, case, tmp_path_factory.mktemp(case), report)
-        return runs[bench, case]
+    def run(bench, case, **parameters):
+        key = (bench, case, *sorted(parameters.items()))
+        if key not in runs:
+            runs[key] = run_deck(bench, case, tmp_path_factory.mktemp(case), report, parameters)
+        return runs[key]
 
     return run
 
 
-def run_deck(bench, case, directory, report):
+def run_deck(bench, case, directory, report, parameters=None):
     # point the deck at the stand-in
     lines = (BENCHES / f"{bench}.sp").read_text().splitlines()
     assert lines.count(INCLUDE) == 1, f"{bench}.sp has no single line '{INCLUDE}'"
     lines[lines.index(INCLUDE)] = f".include {(CASES / case).with_suffix('.spice')}"
     lines.insert(1, f".param vdd={SUPPLY_V}")
+
+    # set the deck's own parameters
+    for name, value in (parameters or {}).items():
+        pattern = re.compile(rf"^(\.param .*\b{name}=)\S+")
+        matches = [index for index, line in enumerate(lines) if pattern.match(line)]
+        assert len(matches) == 1, f"{bench}.sp has no single .param line setting {name}"
+        lines[matches[0]] = pattern.sub(rf"\g<1>{value}", lines[matches[0]])
     deck = directory / f"{bench}.sp"
     deck.write_text("\n".join(lines) + "\n")
 
@@ -87,8 +96,9 @@ def run_deck(bench, case, directory, report):
         if match:
             figures.setdefault(match.group(1), []).append(float(match.group(2)))
     summary = ", ".join(f"{name} {values[0]:g}" for name, values in figures.items())
-    report(f"{bench} on {case}: exit {result.returncode}; {summary or 'no figures'}")
-    return Run(result.returncode, figures, log)
+    settings = "".join(f" with {name}={value}" for name, value in (parameters or {}).items())
+    report(f"{bench} on {case}{settings}: exit {result.returncode}; {summary or 'no figures'}")
+    return Run(result.returncode, figures, log, directory)
 
 
 def read_parameters(case):
@@ -332,6 +342,30 @@ def test_loop_step_undecided(run_bench, case, reason):
     assert "pm_deg" not in run.figures, "deck printed a margin it could not judge"
 
 
+@pytest.mark.parametrize("order", [1, 2])
+def test_loop_order(run_bench, order):
+    # Check that the no-load case run first or alone prints what it prints last, and that alone it prints no loaded figure.
+    last = run_bench("loop", "loop_margin_52")
+    run = run_bench("loop", "loop_margin_52", loop_order=order)
+    assert last.returncode == 0 and run.returncode == 0, run.log
+    names = [name for name in last.figures if name.endswith("_noload_deg")]
+    assert len(names) == 4
+    for name in names:
+        assert run.figures.get(name) == last.figures[name], name
+    if order == 1:
+        assert run.figures == last.figures
+    else:
+        assert "pm_deg" not in run.figures
+
+
+def test_loop_gain_files(run_bench):
+    # Check that the loop gain at 0.1 and 5 mA lands in the files that the datasheet plot reads.
+    run = run_bench("loop", "loop_margin_52")
+    assert run.returncode == 0, run.log
+    written = sorted(path.name for path in run.directory.glob("loop_gain_*.txt"))
+    assert written == ["loop_gain_0.1m.txt", "loop_gain_5m.txt"]
+
+
 def test_loop_ring_slow_case():
     # Check that the stand-in rings slower than the step window.
     polynomials = loop_polynomials(read_parameters("loop_ring_slow"))
@@ -434,17 +468,86 @@ def test_noise_shorted_off_branch(run_bench):
 
 
 # quiescent current
+IQ_TARGET_V = 1.2
+
+
 def test_iq_resistor(run_bench):
     expected_ua = 1e6 * SUPPLY_V / read_parameters("iq_resistor")["r_quiescent"]
     run = run_bench("iq", "iq_resistor")
     assert run.returncode == 0, run.log
     assert run.figures.get("iq_ua") == [pytest.approx(expected_ua, rel=0.005)]
-    assert run.figures.get("vout_noload_v") == [pytest.approx(1.2, abs=1e-3)]
+    assert run.figures.get("vout_noload_v") == [pytest.approx(IQ_TARGET_V, abs=1e-3)]
+
+
+def test_iq_output_offset(run_bench):
+    # Check that the no-load output is read from the run, not printed as its target.
+    parameters = read_parameters("iq_offset")
+    expected_v = IQ_TARGET_V + parameters["offset"]
+    assert abs(expected_v - IQ_TARGET_V) > 0.01
+    run = run_bench("iq", "iq_offset")
+    assert run.returncode == 0, run.log
+    assert run.figures.get("iq_ua") == [pytest.approx(1e6 * SUPPLY_V / parameters["r_quiescent"], rel=0.005)]
+    assert run.figures.get("vout_noload_v") == [pytest.approx(expected_v, abs=1e-4)]
 
 
 def test_iq_ripple(run_bench):
     run = run_bench("iq", "iq_ripple")
     assert_failed(run, "output varies")
+    assert "vout_noload_v" not in run.figures
+
+
+# load release
+RELEASE_LOAD_LOW_A = 0.1e-3
+RELEASE_LOAD_HIGH_A = 5e-3
+RELEASE_TARGET_V = 1.2
+RELEASE_CURRENT_TOLERANCE_UA = 0.2
+
+
+def release_answer(case):
+    """Return the figures of a release stand-in fed from VIN behind its output resistance."""
+    parameters = read_parameters(case)
+    quiescent_a = SUPPLY_V / parameters["r_quiescent"]
+    # The output sits below its target by the load current through r_output, and the bump adds at 160 us.
+    returned_v = RELEASE_TARGET_V - RELEASE_LOAD_HIGH_A * parameters["r_output"]
+    return {
+        "settled_ua": 1e6 * (RELEASE_LOAD_LOW_A + quiescent_a + parameters["i_before"]),
+        "excess_ua": 1e6 * (parameters["i_after"] - parameters["i_before"]),
+        "return_droop_mv": 1e3 * (RELEASE_TARGET_V - returned_v),
+        "return_peak_v": returned_v + parameters["bump"],
+    }
+
+
+@pytest.mark.parametrize("case", ["release_current_up", "release_current_down"])
+def test_release_figures(run_bench, case):
+    expected = release_answer(case)
+    run = run_bench("release", case)
+    assert run.returncode == 0, run.log
+    assert run.figures.get("excess_ua") == [pytest.approx(expected["excess_ua"], abs=RELEASE_CURRENT_TOLERANCE_UA)]
+    assert run.figures.get("settled_ua") == [pytest.approx(expected["settled_ua"], abs=RELEASE_CURRENT_TOLERANCE_UA)]
+    assert run.figures.get("return_droop_mv") == [pytest.approx(expected["return_droop_mv"], abs=0.1)]
+    assert run.figures.get("return_peak_v") == [pytest.approx(expected["return_peak_v"], abs=1e-4)]
+
+
+def test_release_cases_differ():
+    # Check that the two stand-ins step by the same amount in opposite directions, well above the tolerance.
+    up, down = (release_answer(case)["excess_ua"] for case in ("release_current_up", "release_current_down"))
+    assert up == -down and up > 20 * RELEASE_CURRENT_TOLERANCE_UA
+    droop = release_answer("release_current_up")["return_droop_mv"]
+    assert droop > 5 and release_answer("release_current_up")["return_peak_v"] > RELEASE_TARGET_V + 0.02
+
+
+@pytest.mark.parametrize(
+    "case, reason",
+    [
+        ("release_unsettled", "not settled at 0.1 mA"),
+        ("release_no_current", "below the 0.1 mA load"),
+        ("release_stopped", "stopped early"),
+    ],
+)
+def test_release_fails(run_bench, case, reason):
+    run = run_bench("release", case)
+    assert_failed(run, reason)
+    assert "excess_ua" not in run.figures, "deck printed an excess it could not judge"
 
 
 # overload
