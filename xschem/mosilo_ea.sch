@@ -32,8 +32,8 @@ C {devices/lab_pin.sym} -180 -560 0 1 {name=l3 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -180 -530 0 1 {name=l4 sig_type=std_logic lab=TAIL}
 T {8 units of VBPA: 3 uA with no load, 21 uA at 5 mA; W 8 keeps it saturated at sf, 1.62 V, -10 C} -130 -570 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -420 0 0 {name=M1
-W=50
-L=2
+W=80
+L=1.25
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -42,10 +42,10 @@ C {devices/lab_pin.sym} -320 -420 0 0 {name=l5 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} -280 -450 0 1 {name=l6 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -280 -420 0 1 {name=l7 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -280 -390 0 1 {name=l8 sig_type=std_logic lab=DIODE1}
-T {W*L 100 um^2 for offset; lvt for headroom at ss_cold} -420 -470 0 0 0.25 0.25 {}
+T {W*L 100 um^2 for offset and supply rejection; W/L 64 lifts gm/Id at 5 mA for noise, not the no-load gm; lvt for headroom at ss_cold} -420 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -420 0 0 {name=M2
-W=50
-L=2
+W=80
+L=1.25
 nf=1
 mult=1
 model=pfet_01v8_lvt
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} -120 -420 0 0 {name=l9 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} -80 -450 0 1 {name=l10 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -80 -420 0 1 {name=l11 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -80 -390 0 1 {name=l12 sig_type=std_logic lab=Y}
-T {L 2 um halves the pair's length modulation offset; the n-well on VIN lifts the tail by the body effect} -60 -430 0 0 0.25 0.25 {}
+T {L 1.25 um: shorter lets length modulation move the output with VIN at sf, 1.62 V, -10 C; the n-well on VIN lifts the tail by the body effect} -60 -430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -280 0 0 {name=M3
 W=18
 L=3
@@ -183,10 +183,10 @@ C {devices/lab_pin.sym} 1120 -410 0 1 {name=l53 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1120 -380 0 1 {name=l54 sig_type=std_logic lab=G}
 C {devices/lab_pin.sym} 1120 -350 0 1 {name=l55 sig_type=std_logic lab=VSS}
 T {own n-well at its source; L 1 um keeps its leakage low at fs and 110 C, W 600 um fits the stack at sf and -10 C} 1160 -390 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CM1 model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CM1 model=cap_mim_m3_1 W=67 L=67 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 1 {name=l56 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 1000 -170 0 1 {name=l57 sig_type=std_logic lab=VOUT}
-T {7.2 pF sets the unity-gain frequency near 1 MHz with no load and 2 MHz at 5 mA} 1040 -210 0 0 0.25 0.25 {}
+T {9 pF grows with the pair's gm at 5 mA: unity gain near 2.4 MHz at 5 mA and 0.35 MHz with no load at tt} 1040 -210 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 -200 0 0 {name=CM2 model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l58 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l59 sig_type=std_logic lab=VOUT}
