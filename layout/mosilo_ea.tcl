@@ -4,9 +4,9 @@
 # One row per schematic device: kit device, finger width w, length l, fingers per unit nf,
 # units. A unit is one generated cell; units of a device are merged in parallel by LVS.
 set sizes {
-    M1            pfet_01v8_lvt  12.5  2     1   4
-    M2            pfet_01v8_lvt  12.5  2     1   4
-    MPAIRDUMMY    pfet_01v8_lvt  12.5  2     1   4
+    M1            pfet_01v8_lvt  20    1.25  1   4
+    M2            pfet_01v8_lvt  20    1.25  1   4
+    MPAIRDUMMY    pfet_01v8_lvt  20    1.25  1   4
     MTAIL         pfet_01v8      8     4     4   2
     MLOCALP       pfet_01v8      8     4     1   1
     M5            pfet_01v8_lvt  4     2     1   2
@@ -66,7 +66,7 @@ set resistors {
 # MIM capacitors: side of the square, top plate net, bottom plate net. CRELEASE stands over
 # its clamp; the others stand in the column.
 set capacitors {
-    CM1       60  Y             VOUT
+    CM1       67  Y             VOUT
     CM2       46  X             VOUT
     CF        30  GATE8         Z
     CRELEASE  16  RELEASE_GATE  VOUT
@@ -347,10 +347,12 @@ set right_edge 0.0
 # Row ABBA over row BAAB, four units of M1 (A) and M2 (B), a dummy at each end of each row,
 # in one n-well tied to VIN by its ring.
 puts "layout: input pair"
-set unit_pitch [expr {[nf M1] * ([l M1] + 0.29) + 0.29 + $unit_gap}]
+# Space the units at two strip pitches and shift the lower row by half a strip pitch, so that the
+# stubs of both rows alternate across the shared channel, 0.77 um apart at L 1.25 um.
+set strip_pitch [expr {[l M1] + 0.29}]
+set unit_pitch [expr {max(2.0 * $strip_pitch, [nf M1] * $strip_pitch + 0.29 + $unit_gap)}]
 set pair_x1 $row_x0
-# Shift the lower row by half a unit, so that no drain stub of one row meets one of the other.
-set pair_shift [expr {$unit_pitch / 2.0}]
+set pair_shift [expr {$strip_pitch / 2.0}]
 set pair_x2 [expr {$row_x0 + 1.4 + 6 * $unit_pitch + $pair_shift - $unit_gap + 1.4}]
 set ring_top $y
 set y [channel pair_top [expr {$y - 0.8}] {INN INP}]
