@@ -385,8 +385,8 @@ C {devices/lab_pin.sym} 3880 -300 0 0 {name=l1014 sig_type=std_logic lab=VSS}
 T {about 370 kohm holds the gate at VSS, 190 ns with CRELEASE} 3940 -310 0 0 0.25 0.25 {}
 T {gate pull-up at the top of X} 1000 500 0 0 0.4 0.4 {}
 T {MTOPSENSE copies half of M5's current and MTOPREF 1.33 times half of M8's, so TOPERR rises only when M7 has left
-saturation with X at its top. CTOP integrates the difference, MTOPCLAMP1/2 stop its wind-up, and MTOPDRIVE
-(capped by MTOPLIMIT) feeds MPULLUPDIODE, whose 80-fold mirror MPULLUP lifts G toward VIN against M9's leakage.} 1000 530 0 0 0.25 0.25 {}
+saturation with X at its top, and only through MTOPSWITCH. CTOP integrates the difference, MTOPCLAMP1/2 stop its wind-up,
+and MTOPDRIVE (capped by MTOPLIMIT) feeds MPULLUPDIODE, whose mirror MPULLUP lifts G toward VIN against M9's leakage.} 1000 530 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 660 0 0 {name=MTOPSENSE
 W=4
 L=2
@@ -397,7 +397,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1080 660 0 0 {name=l3001 sig_type=std_logic lab=Z}
 C {devices/lab_pin.sym} 1120 630 0 1 {name=l3002 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 1120 660 0 1 {name=l3003 sig_type=std_logic lab=VIN}
-C {devices/lab_pin.sym} 1120 690 0 1 {name=l3004 sig_type=std_logic lab=TOPERR}
+C {devices/lab_pin.sym} 1120 690 0 1 {name=l3004 sig_type=std_logic lab=TOPSWITCH}
 T {one of M5's two units: half its current, half the load on Z} 1160 650 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MTOPREF
 W=2
@@ -487,6 +487,82 @@ C {devices/lab_pin.sym} 2020 770 0 1 {name=l3032 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2020 800 0 1 {name=l3033 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} 2020 830 0 1 {name=l3034 sig_type=std_logic lab=G}
 T {80 copies: G within 10 mV of VIN with the follower still conducting} 2060 790 0 0 0.25 0.25 {}
+T {top of X} 3200 470 0 0 0.4 0.4 {}
+T {MXTOP, a copy of MXTOPDIODE with its source on X, holds XTOP high while X is within about 0.18 V of VIN (0.13 V
+at 27 C). Right after a load release M5 surges while X is still far below its top, so MTOPSWITCH keeps the detector
+off then. MPULLUPRESET takes PULLUP back to VIN within a microsecond once the detector's drive falls below it.} 3200 510 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 660 0 0 {name=MXTOPBIAS
+W=2
+L=4
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3280 660 0 0 {name=l4001 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 3320 630 0 1 {name=l4002 sig_type=std_logic lab=XTOPBIAS}
+C {devices/lab_pin.sym} 3320 660 0 1 {name=l4003 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3320 690 0 1 {name=l4004 sig_type=std_logic lab=VSS}
+T {one VBNA unit biases the lvt diode} 3360 650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 800 0 0 {name=MXTOPDIODE
+W=1
+L=2
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3280 800 0 0 {name=l4005 sig_type=std_logic lab=XTOPBIAS}
+C {devices/lab_pin.sym} 3320 770 0 1 {name=l4006 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3320 800 0 1 {name=l4007 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3320 830 0 1 {name=l4008 sig_type=std_logic lab=XTOPBIAS}
+T {diode at VIN that MXTOP copies} 3360 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 660 0 0 {name=MXTOP
+W=2
+L=2
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3880 660 0 0 {name=l4009 sig_type=std_logic lab=XTOPBIAS}
+C {devices/lab_pin.sym} 3920 630 0 1 {name=l4010 sig_type=std_logic lab=X}
+C {devices/lab_pin.sym} 3920 660 0 1 {name=l4011 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3920 690 0 1 {name=l4012 sig_type=std_logic lab=XTOP}
+T {source on X: twice the diode at X = VIN, and far less once X falls below VIN} 3960 650 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 800 0 0 {name=MXTOPPULL
+W=0.42
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3880 800 0 0 {name=l4013 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 3920 770 0 1 {name=l4014 sig_type=std_logic lab=XTOP}
+C {devices/lab_pin.sym} 3920 800 0 1 {name=l4015 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3920 830 0 1 {name=l4016 sig_type=std_logic lab=VSS}
+T {0.42/8 um, a small part of a VBNA unit: XTOP falls once X is 0.18 V below VIN at 110 C} 3960 790 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 940 0 0 {name=MTOPSWITCH
+W=1
+L=1
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3880 940 0 0 {name=l4017 sig_type=std_logic lab=XTOP}
+C {devices/lab_pin.sym} 3920 910 0 1 {name=l4018 sig_type=std_logic lab=TOPSWITCH}
+C {devices/lab_pin.sym} 3920 940 0 1 {name=l4019 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3920 970 0 1 {name=l4020 sig_type=std_logic lab=TOPERR}
+T {minimum unit; XTOP at VSS opens the detector} 3960 930 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 940 0 0 {name=MPULLUPRESET
+W=4
+L=4
+nf=1
+mult=2
+model=pfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3280 940 0 0 {name=l4021 sig_type=std_logic lab=VBP}
+C {devices/lab_pin.sym} 3320 910 0 1 {name=l4022 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3320 940 0 1 {name=l4023 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3320 970 0 1 {name=l4024 sig_type=std_logic lab=PULLUP}
+T {two VBP units, 2 uA at tt: PULLUP back at VIN within a microsecond, and a defined DC level} 3360 930 0 0 0.25 0.25 {}
 T {leakage sink} 1000 1100 0 0 0.4 0.4 {}
 T {MGATECOPY (gate on the pass gate) and MREPLICA (gate at VIN) are copies of the pass unit at the same drain
 voltage, so their ratio is the pass device's own current over its leakage at VSG 0. SINKGATE rises while six copies
@@ -661,3 +737,72 @@ C {devices/lab_pin.sym} 2380 1580 0 0 {name=l3088 sig_type=std_logic lab=SENSERE
 C {devices/lab_pin.sym} 2420 1550 0 1 {name=l3089 sig_type=std_logic lab=VBNA}
 C {devices/lab_pin.sym} 2420 1580 0 1 {name=l3090 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 1610 0 1 {name=l3091 sig_type=std_logic lab=VSS}
+T {sink servo} 3500 1100 0 0 0.4 0.4 {}
+T {The ratio's mismatch (about 25% sigma) can leave the sink's target below the leakage. MSERVOPULL passes current
+only while the gate pull-up is on, and MSERVOSENSE compares M5's current with MSERVOREF: while X sits deep at its top
+(M5 several times M8) CSERVO charges and MSERVOLEAK adds to the replica's current at LEAKP, which raises the target
+until X comes off that depth. At nanoamps it moves the target a few percent a microsecond, far below the loop.} 3500 1130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1300 0 0 {name=MSERVOPULL
+W=2
+L=0.35
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3580 1300 0 0 {name=l4025 sig_type=std_logic lab=PULLUP}
+C {devices/lab_pin.sym} 3620 1270 0 1 {name=l4026 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3620 1300 0 1 {name=l4027 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3620 1330 0 1 {name=l4028 sig_type=std_logic lab=SERVOMID}
+T {one pull-up unit: the servo counts only while the pull-up conducts} 3660 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 1440 0 0 {name=MSERVOSENSE
+W=0.42
+L=20
+nf=1
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {devices/lab_pin.sym} 3580 1440 0 0 {name=l4029 sig_type=std_logic lab=Z}
+C {devices/lab_pin.sym} 3620 1410 0 1 {name=l4030 sig_type=std_logic lab=SERVOMID}
+C {devices/lab_pin.sym} 3620 1440 0 1 {name=l4031 sig_type=std_logic lab=VIN}
+C {devices/lab_pin.sym} 3620 1470 0 1 {name=l4032 sig_type=std_logic lab=SERVOGATE}
+T {a copy of M5 at nanoamps: keeps the servo slow} 3660 1430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1300 0 0 {name=MSERVOREF
+W=0.42
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4180 1300 0 0 {name=l4033 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 4220 1270 0 1 {name=l4034 sig_type=std_logic lab=SERVOGATE}
+C {devices/lab_pin.sym} 4220 1300 0 1 {name=l4035 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4220 1330 0 1 {name=l4036 sig_type=std_logic lab=SERVOREFMID}
+T {two in series: the servo acts once M5 is several times M8} 4260 1290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4200 1440 0 0 {name=MSERVOREFLOW
+W=0.42
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 4180 1440 0 0 {name=l4037 sig_type=std_logic lab=VBNA}
+C {devices/lab_pin.sym} 4220 1410 0 1 {name=l4038 sig_type=std_logic lab=SERVOREFMID}
+C {devices/lab_pin.sym} 4220 1440 0 1 {name=l4039 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4220 1470 0 1 {name=l4040 sig_type=std_logic lab=VSS}
+T {L 8 per device; one 0.42/20 um NMOS fails the ss operating point} 4260 1430 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 1580 0 0 {name=CSERVO model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 4200 1550 0 1 {name=l4041 sig_type=std_logic lab=SERVOGATE}
+C {devices/lab_pin.sym} 4200 1610 0 1 {name=l4042 sig_type=std_logic lab=VSS}
+T {7.2 pF with nanoamps: the target moves a few percent a microsecond} 4240 1570 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 1580 0 0 {name=MSERVOLEAK
+W=0.42
+L=8
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X}
+C {devices/lab_pin.sym} 3580 1580 0 0 {name=l4043 sig_type=std_logic lab=SERVOGATE}
+C {devices/lab_pin.sym} 3620 1550 0 1 {name=l4044 sig_type=std_logic lab=LEAKP}
+C {devices/lab_pin.sym} 3620 1580 0 1 {name=l4045 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3620 1610 0 1 {name=l4046 sig_type=std_logic lab=VSS}
+T {adds up to about 0.1 uA at LEAKP, a sink target of about 80 uA} 3660 1570 0 0 0.25 0.25 {}
