@@ -51,6 +51,17 @@ set sizes {
     MLEAKPDIODE   pfet_01v8      1     2     1   1
     MLEAKPMIRROR  pfet_01v8      1     2     1   1
     MRELEASE      nfet_01v8      15    0.15  1   4
+    MTOPSWITCH    nfet_01v8      1     1     1   1
+    MXTOPBIAS     nfet_01v8      2     4     1   1
+    MXTOPDIODE    pfet_01v8_lvt  1     2     1   1
+    MXTOP         pfet_01v8_lvt  2     2     1   1
+    MXTOPPULL     nfet_01v8      0.42  8     1   1
+    MPULLUPRESET  pfet_01v8      4     4     1   2
+    MSERVOPULL    pfet_01v8_lvt  2     0.35  1   1
+    MSERVOSENSE   pfet_01v8_lvt  0.42  20    1   1
+    MSERVOREF     nfet_01v8      0.42  8     1   1
+    MSERVOREFLOW  nfet_01v8      0.42  8     1   1
+    MSERVOLEAK    nfet_01v8      0.42  8     1   1
 }
 # Resistors: segment length and count; the segments are joined in series by metal1. An even
 # count brings both ends of RF, RLOAD and RRELEASE to the top, beside the input pair.
@@ -72,6 +83,7 @@ set capacitors {
     CRELEASE  16  RELEASE_GATE  VOUT
     CTOP      38  TOPERR        VSS
     CSINK     12  SINKGATE      VSS
+    CSERVO    60  SERVOGATE     VSS
 }
 # Trunks: vertical metal3 in the left field, one a net, in this order from the left. Each group is a
 # row of devices with a channel of horizontal metal2 tracks above and below, and metal1 stubs drop
@@ -79,7 +91,7 @@ set capacitors {
 # the right.
 set trunks {
     VSS VIN VOUT G PASS_GATE X Y Z GATE8 VBNA VBPA VBP SENSESOURCE LEAK LIMIT LIMSENSE TAIL
-    DIODE1 INN INP TOPERR TOPCLAMP PULLUP SINKGATE LEAKP COPY SENSEREP
+    DIODE1 INN INP TOPERR TOPCLAMP PULLUP SINKGATE LEAKP COPY SENSEREP TOPSWITCH XTOPBIAS XTOP SERVOGATE
 }
 set ports {VIN VSS INP INN G PASS_GATE VOUT VBP}
 
@@ -524,23 +536,30 @@ set x [unit_row {MCLAMPSOURCE MLIMITREF MCLAMPSOURCE MLIMITREF MLIMITREF MLIMITR
 close_vin_row $x $tap_y $gy pmos3_top MCLAMPSOURCE
 set y [expr {$next_y - 1.5}]
 
-# group: gate pull-up and the leakage sink's PMOS mirror
-# MTOPSENSE, one unit of M5's on Z; MPULLUPDIODE and MPULLUP's four blocks; MLEAKPDIODE and
-# MLEAKPMIRROR. One n-well on VIN.
+# group: gate pull-up, its X-top gate and servo, and the leakage sink's PMOS mirror
+# MTOPSENSE, one unit of M5's on Z; MPULLUPDIODE and MPULLUP's four blocks with MPULLUPRESET's two
+# units; MXTOPDIODE and MXTOP; MSERVOPULL and MSERVOSENSE; MLEAKPDIODE and MLEAKPMIRROR. One n-well on VIN.
 puts "layout: gate pull-up"
 set tap_y $y
-set y [channel pmos4_top [expr {$y - 0.6}] {VIN Z PULLUP LEAKP}]
+set y [channel pmos4_top [expr {$y - 0.6}] {VIN Z PULLUP LEAKP VBP XTOPBIAS}]
 set gy [expr {$y - 0.6}]
-set next_y [channel pmos4_bottom [expr {$gy - [w MTOPSENSE] - 0.5}] {VIN TOPERR PULLUP G LEAKP SINKGATE}]
+set next_y [channel pmos4_bottom [expr {$gy - [w MTOPSENSE] - 0.5}] \
+    {VIN TOPSWITCH PULLUP G LEAKP SINKGATE XTOPBIAS X XTOP SERVOMID SERVOGATE}]
 set x $row_x0
 set nets {
-    MTOPSENSE    {Z VIN TOPERR}
+    MTOPSENSE    {Z VIN TOPSWITCH}
     MPULLUPDIODE {PULLUP VIN PULLUP}
     MPULLUP      {PULLUP VIN G}
+    MPULLUPRESET {VBP VIN PULLUP}
+    MXTOPDIODE   {XTOPBIAS VIN XTOPBIAS}
+    MXTOP        {XTOPBIAS X XTOP}
+    MSERVOPULL   {PULLUP VIN SERVOMID}
+    MSERVOSENSE  {Z SERVOMID SERVOGATE}
     MLEAKPDIODE  {LEAKP VIN LEAKP}
     MLEAKPMIRROR {LEAKP VIN SINKGATE}
 }
-set x [unit_row {MTOPSENSE MPULLUPDIODE MPULLUP MPULLUP MPULLUP MPULLUP MLEAKPDIODE MLEAKPMIRROR} $nets $x $gy pmos4_top pmos4_bottom]
+set x [unit_row {MTOPSENSE MPULLUPDIODE MPULLUP MPULLUP MPULLUPRESET MPULLUPRESET MPULLUP MPULLUP
+        MXTOPDIODE MXTOP MSERVOPULL MSERVOSENSE MLEAKPDIODE MLEAKPMIRROR} $nets $x $gy pmos4_top pmos4_bottom]
 close_vin_row $x $tap_y $gy pmos4_top MTOPSENSE
 set y [expr {$next_y - 1.5}]
 
@@ -596,10 +615,11 @@ set y [expr {$next_y - 1.0}]
 
 # group: limit mirror, gate pull-up drive and leakage sink
 # The limit mirror's pair; MTOPREF and MTOPLIMIT on VBNA, MTOPDRIVE and the clamp diodes of TOPERR; the
-# mirrors of the leakage sink's comparator and of the sense replica; MLEAKSINK beside RSINK.
+# mirrors of the leakage sink's comparator and of the sense replica; MLEAKSINK; the X-top gate's switch,
+# bias and pull-down; the servo's reference stack and its leak into LEAKP; RSINK at the end.
 puts "layout: limit mirror, pull-up drive, leakage sink"
 set tap_y $y
-set y [channel nmos2_top [expr {$y - 0.6}] {LIMSENSE VBNA TOPERR TOPCLAMP COPY LEAK SENSEREP SINKGATE VSS}]
+set y [channel nmos2_top [expr {$y - 0.6}] {LIMSENSE VBNA TOPERR TOPCLAMP COPY LEAK SENSEREP SINKGATE VSS XTOP SERVOGATE}]
 set gy [expr {$y - 0.6}]
 set nets {
     MLIMITDIODE    {LIMSENSE VSS LIMSENSE}
@@ -616,15 +636,23 @@ set nets {
     MSENSEREPDIODE {SENSEREP VSS SENSEREP}
     MSENSEREPSINK  {SENSEREP VSS VBNA}
     MLEAKSINK      {SINKGATE SINKSOURCE VOUT}
+    MTOPSWITCH     {XTOP TOPERR TOPSWITCH}
+    MXTOPBIAS      {VBNA VSS XTOPBIAS}
+    MXTOPPULL      {VBNA VSS XTOP}
+    MSERVOREF      {VBNA SERVOREFMID SERVOGATE}
+    MSERVOREFLOW   {VBNA VSS SERVOREFMID}
+    MSERVOLEAK     {SERVOGATE VSS LEAKP}
 }
 set tallest 0
 foreach {name -} $nets {set tallest [expr {max($tallest, [w $name])}]}
 set next_y [channel nmos2_bottom [expr {$gy - $tallest - 0.5}] \
-    {VSS VOUT LIMSENSE LIMIT TOPERR TOPCLAMP TOPLIMIT PULLUP COPY SINKGATE LEAK LEAKP SENSEREP VBNA SINKSOURCE}]
+    {VSS VOUT LIMSENSE LIMIT TOPERR TOPCLAMP TOPLIMIT PULLUP COPY SINKGATE LEAK LEAKP SENSEREP VBNA SINKSOURCE
+     TOPSWITCH XTOPBIAS XTOP SERVOREFMID SERVOGATE}]
 set x $row_x0
 set x [unit_row {MLIMITDIODE MLIMITMIRROR MTOPREF MTOPREF MTOPLIMIT MTOPLIMIT MTOPLIMIT
         MTOPLIMIT MTOPLIMIT MTOPLIMIT MTOPDRIVE MTOPCLAMP1 MTOPCLAMP2 MCOPYDIODE MCOPYMIRROR MLEAKDIODE
-        MLEAKMIRROR MSENSEREPDIODE MSENSEREPSINK MLEAKSINK} $nets $x $gy nmos2_top nmos2_bottom]
+        MLEAKMIRROR MSENSEREPDIODE MSENSEREPSINK MLEAKSINK MTOPSWITCH MXTOPBIAS MXTOPPULL MSERVOREF
+        MSERVOREFLOW MSERVOLEAK} $nets $x $gy nmos2_top nmos2_bottom]
 # RSINK: its top end on the tap (VSS), its lower end on SINKSOURCE
 lassign [resistor RSINK [expr {$x + 0.4}] [expr {$gy + 0.2}]] xt yt xb yb
 vwire metal1 $xt $yt [expr {$tap_y - 0.1}] $stub_width
