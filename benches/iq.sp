@@ -15,9 +15,11 @@ set num_threads=1
 save vout vin#branch
 
 * analysis
-tran 20n 100u 0 50n
+* Run 200 us, because with no load at fs, 1.98 V, 110 C the start-up lifts VOUT and the sink's slow servo
+* takes up to about 60 us under mismatch to bring it back to 1.2 V.
+tran 20n 200u 0 50n
 let last = length(time) - 1
-if time[last] < 99.9u
+if time[last] < 199.9u
   echo iq: transient stopped early
   quit 1
 end
@@ -25,8 +27,8 @@ end
 * figures
 let supply_current = -1
 let spread = -1
-meas tran supply_current avg i(vin) from=80u to=100u
-meas tran spread pp v(vout) from=80u to=100u
+meas tran supply_current avg i(vin) from=180u to=200u
+meas tran spread pp v(vout) from=180u to=200u
 if spread < 0
   echo iq: measure failed
   quit 1
