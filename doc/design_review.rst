@@ -6,7 +6,8 @@ The first circuit on transistors was then reviewed by running its benches at the
 specification's ranges (V1 to V7), and the mended circuit was given to a reviewer who had no part in it (W rows).
 The circuit signed off at tt, ss_cold and ff_hot was reviewed again at the crossings and in its model and tests (H rows),
 and the plan's next steps (the crossings, the fast load-step path, the drawn regulator, the enable mode) by reading
-and hand calculation (F rows).
+and hand calculation (F rows). The regulator after the crossings' fixes was run under seeded mismatch and across load
+steps at the crossings (K rows), and the plan for mismatch, enable and the drawn regulator was read against it (P rows).
 Each finding below gives the failing case, its severity, the fix or the reason for none, and the run that covers it.
 A run named here is a bench of ``signoff/mosilo.toml`` or ``signoff/mosilo_crossings.toml``: "the final CI run" simulates the
 extracted amplifier with the other blocks as schematics in both, "the crossings" of the W rows were a sweep of the schematics
@@ -203,3 +204,33 @@ The failing cases quote the run that found them, on the circuit of that time.
      - minor
      - Not built yet: the enable mode is not in the design, and mosilo has no EN pin.
      - none yet; a shutdown bench at every corner comes with the mode.
+   * - K1
+     - With no load at fs, 1.98 V, 110 C, 3 of 8 seeded samples of the iq bench lost regulation (1.66 to 1.89 V) and the other 5 drew 146 to 195 uA, because the sink's 7/6 target comes from a replica pair and three small mirrors with about 25% of sigma together.
+     - major
+     - The 7/6 sink stays, with a nanoamp servo that raises its target while the gate pull-up conducts and X stays deep at its top. Four sinks with no ratio are recorded as the fourth attempt on the no-load current; each lost the loop's speed at the top or cost 30 to 40 uA in the follower.
+     - row ``noload_output_mismatch`` in the crossings, 16 samples at each fs, 1.98 V, 110 C crossing: 1.1923 to 1.2106 V, with 116.4 to 182.6 uA, in the sign-off run of the crossings.
+   * - K2
+     - The noise at 1 MHz at fs, 1.62 V, 110 C with high passives was 39.23 nV/rtHz at nominal and passed 40 in 4 of 24 seeded samples.
+     - major
+     - The input pair is 80/1.25 um in place of 50/2 um, at the same gate area, and Cm1 grows from 60 to 67 um. The tail plan of P3 moved noise into stage 2 (below).
+     - row ``noise_1m_mismatch`` in the crossings, 16 samples at fs_hot_low: 34.23 to 36.90 nV/rtHz, 35.30 at nominal, in the sign-off run of the crossings.
+   * - K3
+     - A load release from 5 to 0.1 mA in 1 us trips the gate pull-up with X 0.28 to 0.40 V below its top, because the detector's reference follows the load down; the input then draws hundreds of microamps more for tens of microseconds.
+     - major
+     - The detector passes M5's copy to TOPERR only while X is within about 0.18 V of VIN (MXTOP against a diode at VIN), and MPULLUPRESET returns PULLUP to VIN within a microsecond once the drive stops. The fault ``pullup_gate_source_on_supply.patch`` puts MXTOP's source on VIN.
+     - row ``release`` at tt, ss_cold, ff_hot and every crossing: 0.07 to 3.46 uA against 5 (208 uA at tt before the fix), in the sign-off runs of both configurations; the planted fault fails it.
+   * - K4
+     - The no-load margin at sf_cold_low read 52.78 deg after the five loads and 49.31 deg alone, with nodes that only leakage held.
+     - minor
+     - Runs of the sign-off's deck alone, first and last gave 52.7846 deg each: the 49.31 deg came from a run without the sign-off's ngspice mode. PULLUP now has a DC path through MPULLUPRESET, and the loop bench takes ``loop_order`` to run the no-load case last, first or alone.
+     - loop at sf_cold_low with ``loop_order`` 0, 1 and 2 (``signoff sim``, extracted amplifier), and ``test_loop_order`` in ``tests/test_benches.py``.
+   * - P2
+     - No fixed ratio meets both the 3-sigma rule and the 120 uA row: a target of 1.05 or less is needed for the row, and 1.35 to 1.67 for 3 sigma.
+     - serious
+     - As K1. A sink with no ratio was tried in four forms and failed; the kept servo only raises the target, so the ratio's mismatch still spreads the no-load current upward. The no-load current row stays out of reach with four attempts.
+     - row ``noload_output_mismatch`` as K1; row ``quiescent_corners`` in the crossings: 125.5 uA at fs_hot_high_rlow and 119.8 at fs_hot_high_rhigh, unmet, in ``signoff/pending``.
+   * - P3
+     - Spending current on stage 1 for noise costs the margin at sf_hot_high or M8's headroom at sf_cold_low.
+     - serious
+     - More tail with M6's ratio lowered raised the stage-2 terms (42.7 nV/rtHz on the schematic), and more tail with the mirror scaled cost the no-load and 0.1 mA margins. The pair's W/L rises at the same gate area instead, which adds gm at 5 mA but hardly with no load.
+     - phase_margin at sf_hot_high 45.9 deg, tail_headroom at sf_cold_low 120 mV, stage2_headroom -11.5 mV (a goal, as before), no-load margin at ff_hot 41.8 deg, quiescent current at tt 48.4 uA, in the sign-off runs of both configurations.

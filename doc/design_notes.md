@@ -202,6 +202,39 @@ M8 still sits 11.5 mV short of saturation there at 5 mA, because every attempt t
 
 **A failed operating point passed the benches' own check.** ngspice skips an `if` on a vector that does not exist without a word, so `if abs(v(vout) - 1.2) > 0.05` let a failed `op` through. Each check now reads a copy of v(vout) that starts at -1.
 
+## Mismatch and the load release at the crossings
+
+These notes cover the crossings under mismatch and across a load release. Figures are from `signoff run` of both configurations with the extracted amplifier unless a note names the schematic or a scratch run.
+
+**The gate pull-up fired on a load release.** The detector compared M5's copy MTOPSENSE with MTOPREF on VBNA. On a release from 5 to 0.1 mA in 1 us, Cm1 kicks Y up, M5 surges for several microseconds and VBNA falls with the load, so TOPERR rose to 1.23 V at tt while X was at 0.88 V, 0.92 V below VIN. PULLUP fell to 1.35 V and returned only through MPULLUPDIODE's subthreshold current, and for about 20 us the input drew 208 uA more than at 0.1 mA (release bench, tt, before the fix; 110 uA at ff_hot, 246 uA at tt_passives_high on the schematic). A reference from VBP would not have been enough: at ff_hot M5 surged to many times its 5 mA level while X was still 0.21 to 0.25 V below VIN (scratch runs, schematic). The fix gates the detector on X's distance from VIN:
+
+1. MXTOP, with its source on X, copies MXTOPDIODE, an lvt diode at VIN biased by one VBNA unit, against the small pull-down MXTOPPULL. XTOP is high only while X is within about 0.18 V of VIN at 110 C (0.13 V at 27 C), and MTOPSWITCH then passes MTOPSENSE's current to TOPERR.
+2. MPULLUPRESET, two 4/4 um units on VBP (about 2 uA at tt), returns PULLUP to VIN within a microsecond once the drive stops and gives PULLUP a defined DC level. With 1 uA the pull-up still overshot while stage 1 recovered from the kick, and fs_hot_low kept 7.1 uA of excess (schematic).
+
+The release bench now reads 0.13 to 0.26 uA at tt, ss_cold and ff_hot and 0.07 to 3.46 uA at the crossings, against 5 uA. The X-top threshold has about 9 mV of sigma (MXTOP against MXTOPDIODE), which keeps it between the balance at 0.1 mA (X 0.14 V below VIN at fs, 1.98 V, 110 C) and a release at ff_hot (0.21 V or more) to about 3 sigma. MTOPLIMIT stays at 6 units: 16 units cut the no-load margin at fs_hot_high_rlow to 28 deg (schematic).
+
+**The leakage sink lost regulation under mismatch.** With no load at fs, 1.98 V, 110 C, 8 seeded samples of the iq bench ended at 1.1965 to 1.8949 V and drew 115 to 199 uA. The sink's 7/6 target compares MGATECOPY (6 units of 0.5/0.6 um lvt, 1.8 um^2, 8.1 mV of threshold sigma) with MREPLICA (7 units, 2.1 um^2, 7.5 mV), so the pair differs by 11.1 mV of sigma, which is 18.5% of current at one e-fold per 60 mV in weak inversion at 110 C. The three 1/2 um mirrors behind them add about 7.5%, 7.5% and 13%, about 17% together, so the chain's sigma is about 25% and a target of 7/6 falls below 1 at about 0.6 sigma. A replica pair of four separate 5/0.6 um fingers a side with 2/8 um mirrors would have about 9.5% of sigma, and a target of 1.33 for 3 sigma would draw about 144 uA there; it was not built. Four sinks with no ratio were tried and recorded as the fourth attempt on the no-load current. Each either left the loop with no fast path at the top (the output cycled by 44 mV to 0.43 V, or the no-load step rang at 12.6 and 23.7 deg) or set X where the follower costs 30 to 40 uA. Kept is the 7/6 sink with a nanoamp servo beside it: MSERVOPULL lets MSERVOSENSE, a 0.42/20 um copy of M5, charge CSERVO (7.2 pF) against the MSERVOREF stack only while the pull-up conducts and M5 is several times M8, and MSERVOLEAK then adds to the replica's current at LEAKP, which raises the sink's target. The servo's own devices move where it stops by about 7% of M5/M8, so they move the current, not whether the output holds. The 32 samples at both crossings now end at 1.1923 to 1.2106 V and draw 116.4 to 182.6 uA, because a sample whose ratio comes out high keeps its higher current.
+
+**The servo is slow after a start-up with no load.** At fs, 1.98 V, 110 C with no load the pass array leaks more than the minimum load and divider take, so during the 10 us input ramp VOUT rises to 1.70 and 1.88 V at nominal (1.63 and 1.84 V on the circuit before these changes) and to 1.28 to 1.93 V in the 32 samples, until the sink takes the leakage (scratch copies of the iq bench's runs with a peak print). The servo moves the sink's target a few percent a microsecond, so in the sample with the lowest ratio VOUT came back to 1.2 V only about 60 us after the ramp and still moved by 1.46 mV between 80 and 100 us, which failed the iq bench's settling check. The iq bench now runs 200 us and reads its last 20 us. No row judges a start-up with no load; the start-up bench loads VOUT with 0.1 or 5 mA, which takes the leakage. An enable that rises with no load at these crossings meets the same case, so its bench must.
+
+**The noise plan moved noise from stage 1 to stage 2.** The noise at fs_hot_low was 37.82 nV/rtHz on the schematic (39.23 extracted), and 16 samples gave 37.88 to 41.44 extracted. The plan was 1.7 times the tail with M6's ratio to M3 lowered to match and Cm1 grown with gm1. A smaller M6 with a larger R6 lowers M6's effective gm, which raises the input-referred noise of M5, M6 and M8, and growing Cm1 multiplies those terms: 42.7 nV/rtHz with Cm1 at 72 um (schematic). More tail with the mirror scaled instead reached 34.0, but with no load the pair is in weak inversion and its gm rose with the whole tail, so Cm1 had to grow further, which cost the 0.1 mA gate break at ff_cold_high (44.5 to 45.4 deg) and raised the dropout peak and the quiescent current. The fix raises the pair's W/L at the same gate area, 80/1.25 um in place of 50/2 um, which lifts gm/Id at 5 mA from 11.3 to 13.9 at fs_hot_low but hardly moves the no-load gm, and grows Cm1 from 60 to 67 um (9 pF). The noise at fs_hot_low reads 35.30 nV/rtHz, and 16 samples give 34.23 to 36.90.
+
+The pair's gate area stays at 100 um^2, because the pair's n-well is on VIN: a 100/2 um pair lost about 4 dB of PSRR at ss_cold (30.2 to 26.5 dB, schematic). The shorter channel costs line regulation through the pair's length modulation, since the difference between the diode node and Y moves with VIN: at sf_cold_low 0.34 mV/V at L 2 um, 0.56 at 1.5, 0.64 at 1.25 and 0.84 at 1 um (schematic). L 1.25 um is the compromise. Line regulation now reads 0.897 mV/V at fs_hot_low with the guard's changes as well, the closest row to its limit of 1 mV/V, and the lowest phase margins are 45.9 deg at sf_hot_high and 46.0 deg at ff_hot.
+
+**A multiplier on a res_high_po instance is silently ignored.** Setting mult=2 on R3 in xschem wrote `m=2` on the kit's resistor subcircuit, and the resistance did not change. Resistors meant to be in parallel must be separate instances.
+
+**Small NMOS bins failed the operating point at ss.** A single nfet_01v8 of 0.42/20 um made the transient operating point fail at ss_cold and ss_hot_low. MSERVOREF is two 0.42/8 um devices in series instead.
+
+**The loop bench's no-load margin seemed to depend on its history.** A review run read 52.78 deg at sf_cold_low after the five loads and 49.31 deg with a ringing step when the no-load case ran alone. Runs of the sign-off's deck in both orders and alone gave 52.7846 deg every time: ngspice solves each `op`, `ac` and `tran` from its own operating point, and `reset` rebuilds the circuit at each load. The 49.31 deg came from running the deck without the sign-off's `ngbehavior=hsa`, which moves TOPERR by 0.7 mV and G by 10 mV with no load and shows how weakly leakage set those nodes. PULLUP now has MPULLUPRESET as its DC path, SINKGATE has its mirror and the servo, and TOPERR its reference and clamps. The bench takes `loop_order` to run the no-load case last, first or alone, and a test checks that the figures agree.
+
+**The release bench passed an input that fed only leakage.** Its check accepted any input current above zero, so a stand-in whose input carried 1.8 nA read an excess of 0 uA. Both windows must now carry at least the load's 0.1 mA.
+
+**ngspice renames a list's numbers.** `set loads = ( 0.1m ... )` turns 0.1m into 0.0001, which renamed the loop gain's files that the plots read. The loads are quoted.
+
+**The pair's stubs shorted at L 1.25 um.** The lower row of the pair was shifted by half a unit so that no stub of one row met one of the other. With the shorter units a stub of the lower row fell 0.225 um from one of the upper row, and LVS found TAIL, DIODE1 and Y joined to VIN. The units now sit two strip pitches apart and the lower row is shifted by half a strip pitch, so the stubs alternate 0.77 um apart. The amplifier grew from 48,474 to 71,635 um2, most of it CSERVO and the longer rows.
+
+**Accuracy on the schematic misses a few samples.** With the schematic amplifier, 6 of the 90 accuracy runs gave no figure (2 before the pair changed), all at tt: the 5 mA operating point fails, falls back to a transient one 20 mV off, and R1 with Cbp is still settling at 15 us. With the extracted amplifier, which the sign-off simulates, every sample gives a figure.
+
 ## Model
 
 **The first model read twice the transistor noise.** The amplifier's deck held the mirror diode (DIODE1) beside Y so that the mirror's pole is a node of the equations. Its noise runs then gave the tail's noise twice, once into Y and once into the diode, and the model summed the two as uncorrelated, where the free mirror cancels them. The model read 60.2 nV/rtHz at 1 MHz against 29.0 from transistor .noise at tt, and 812 against 188 nV/rtHz at 1 kHz. The deck now holds the diode through a noiseless resistor that it opens for the noise runs, so Y's noise current carries the whole first stage with the cancellation, and the diode injects none. The model then read 28.55 against 29.00 nV/rtHz (`signoff sim signoff/mosilo.toml model --corner tt`, extracted amplifier).

@@ -11,6 +11,6 @@ What was tried: a slow sink that the gate pull-up's detector drives, with no rat
 
 Runs: copies of the iq, loop, line, load and release benches on the schematic netlists in the sign-off's ngspice mode, at fs_hot_high_rlow, fs_hot_high_rhigh and fs_hot_low, outside the sign-off.
 
-Result: kept is the edge-held sink at 7/6 of the leakage with a nanoamp servo beside it (MSERVOPULL, MSERVOSENSE, MSERVOREF, CSERVO, MSERVOLEAK) that raises the sink's reference only while the pull-up is on and X stays deep at its top. The servo holds the output in every sample whose ratio falls short, and the pull-up's detector no longer fires on a release. With no load the regulator draws 125.6 uA at fs_hot_high_rlow and 119.8 uA at fs_hot_high_rhigh (`signoff sim`, schematic).
+Result: kept is the edge-held sink at 7/6 of the leakage with a nanoamp servo beside it (MSERVOPULL, MSERVOSENSE, MSERVOREF, CSERVO, MSERVOLEAK) that raises the sink's reference only while the pull-up is on and X stays deep at its top. The servo holds the output in every sample whose ratio falls short, and the pull-up's detector no longer fires on a release. With no load the regulator draws 125.6 uA at fs_hot_high_rlow and 119.8 uA at fs_hot_high_rhigh (`signoff sim`, schematic), and 125.5 and 119.8 uA with the extracted amplifier (`signoff run signoff/mosilo_crossings.toml`, with the iq bench run for 200 us).
 
 Why it misses: at the top the pass gate is within millivolts of VIN, so the pull-up's own conductance holds G and the loop keeps its speed there only through the sink that watches G. A sink with no ratio either leaves the loop with no fast path or sets X where the follower costs 30 to 40 uA. The 7/6 ratio still sets the current in most samples, so its mismatch spreads the no-load current upward (about 25% sigma in the target).
