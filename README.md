@@ -2,7 +2,7 @@
 
 mosilo is a capacitor-less, low-noise LDO regulator on SKY130 that supplies the LC oscillator of a clock PLL. It makes 1.2 V from a 1.62 to 1.98 V input for loads of 0.1 to 5 mA beside 22 pF of on-chip MIM capacitance. A PMOS pass device is driven by a three-stage error amplifier with nested Miller compensation. The current source of the amplifier's second stage (M8) takes its bias through a resistor (RF) and the first stage's signal through a capacitor (CF), so the bias line's noise is low-pass filtered and the second stage pushes and pulls above the RC corner.
 
-The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at a small fraction of its currents at 5 mA, and the pass device's gm stays ahead of the first two stages, as nested Miller compensation needs. A res_high_po minimum load of about 25 uA fixes the pass current with no load. At hot, fast corners, where the pass device leaks more than that with its gate near VIN, a slow pull-up takes the gate to VIN once the second stage's output is at its top, and a sink held at the gate's edge takes the rest of the leakage from VOUT. A current limit compares a 2400th of the pass current with a current from the bias and lifts the second stage's output once the pass current passes 9 to 18 mA, depending on the corner. When a short releases, that current charges the 22 pF load in nanoseconds, faster than any loop, so a release clamp at VOUT, kicked on through a small capacitor by the fast rise, takes it until the loop has turned the pass device down.
+The amplifier's tail and second-stage currents follow the load. A sense copy of the pass device adds the load current to the local bias lines VBNA and VBPA, so with no load the amplifier runs at a small fraction of its currents at 5 mA, and the pass device's gm stays ahead of the first two stages, as nested Miller compensation needs. A res_high_po minimum load of about 25 uA fixes the pass current with no load. At hot, fast corners, where the pass device leaks more than that with its gate near VIN, a slow pull-up takes the gate to VIN once the second stage's output X is at its top, and a sink held at the gate's edge takes the rest of the leakage from VOUT. The pull-up's detector acts only while X is within about 0.18 V of VIN, so the surge of a load release does not fire it, and a slow servo beside the sink raises the sink's target where mismatch leaves it short. A current limit compares a 2400th of the pass current with a current from the bias and lifts the second stage's output once the pass current passes 9 to 18 mA, depending on the corner. When a short releases, that current charges the 22 pF load in nanoseconds, faster than any loop, so a release clamp at VOUT, kicked on through a small capacitor by the fast rise, takes it until the loop has turned the pass device down.
 
 ```
  VREF (0.6 V, 1 kohm)                                          VIN
@@ -24,53 +24,55 @@ The amplifier's tail and second-stage currents follow the load. A sense copy of 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone, which runs `signoff run` on each configuration in `signoff/`. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics.
+Every figure below comes from `signoff run` on each configuration in `signoff/`, the runs that `.ci/run` makes, on this tree. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics.
 
 | Configuration | Judges | Verdict | Time of its checks |
 |---|---|---|---|
-| `signoff/mosilo.toml` | the specification's rows, the model and two planted faults at tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low) | SIGNOFF PASS | 162 s |
-| `signoff/mosilo_ea.toml` | the drawn amplifier: DRC, LVS, its DC gain and one planted fault | SIGNOFF PASS | 30 s |
-| `signoff/mosilo_crossings.toml` | the specification's transistor rows and the project's own at eleven crossings of its ranges (table below) | SIGNOFF OPEN | 272 s |
+| `signoff/mosilo.toml` | the specification's rows, the model and three planted faults at tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low) | SIGNOFF PASS | CI_TIME_MAIN s |
+| `signoff/mosilo_ea.toml` | the drawn amplifier: DRC, LVS, its DC gain and one planted fault | SIGNOFF PASS | CI_TIME_EA s |
+| `signoff/mosilo_crossings.toml` | the specification's transistor rows and the project's own at eleven crossings of its ranges (table below), with mismatch where it binds | SIGNOFF OPEN | CI_TIME_CROSS s |
 
-The times are the sum of each configuration's check times in that run, on 8 cores; the whole of `.ci/run`, with the tests and the plots, took 506 s. The crossings configuration is open on one row only: with no load at fs, 1.98 V, 110 C the regulator draws 130.0 uA with low passives and 122.3 uA with high passives, against the project's own 120 uA. The pass array alone leaks 85 uA there. The row stands in `signoff/pending` with three recorded attempts in `signoff/attempts/`.
+The times are the sum of each configuration's check times in the CI run on 8 cores; the whole of `.ci/run`, with the tests and the plots, took CI_TIME_ALL s. The crossings configuration is open on one row only: with no load at fs, 1.98 V, 110 C and low passives the regulator draws 125.5 uA, against the project's own 120 uA (119.8 uA with high passives). The pass array alone leaks 85 uA there. The row stands in `signoff/pending` with four recorded attempts in `signoff/attempts/`.
 
-The rows marked "model" come from the Python model, whose parameters the `model` bench takes from block simulations at the same corner. Rows marked * are the project's own; the others are the specification's. The drawn amplifier has zero DRC errors and an LVS match on 48,474 um2, and the three planted faults are caught.
+The rows marked "model" come from the Python model, whose parameters the `model` bench takes from block simulations at the same corner. Rows marked * are the project's own; the others are the specification's. The drawn amplifier has zero DRC errors and an LVS match on 71,635 um2, and the four planted faults are caught.
 
 The datasheet, `doc/datasheet.md`, gives the same figures as minimum, typical and maximum, with the plots, the model's noise sources and supply paths, and how to use the trim.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Crossings, worst |
 |---|---|---|---|---|---|
-| Output after start-up, 0.1 and 5 mA (V) | 1.176 to 1.224 | 1.1998 | 1.1998 | 1.1998 | 1.1996 to 1.2001 |
-| Start-up settling to 1% (us) | 50 or less | 19.0 to 19.9 | 22.7 to 23.7 | 16.6 to 18.2 | 26.1, fs_hot_high_rhigh |
-| Start-up peak (V) | 1.3 or less | 1.200 | 1.200 | 1.200 | 1.200 |
-| Output noise at 1 MHz, 5 mA (nV/rtHz) | 40 or less | 27.0 | 27.8 | 30.1 | 39.2, fs_hot_low |
-| Noise at both supply and temperature ends (nV/rtHz)* | 40 or less | 24.1 to 32.7 | 25.9 to 35.4 | 23.0 to 31.3 | |
-| Noise drop from the RC network (dB) | 3 or more | 3.6 | | | 2.5 to 5.7, not a row |
-| Phase margin, 0.1 to 5 mA (deg) | 45 or more | 50.1 to 55.2 | 51.6 to 55.7 | 47.4 to 62.0 | 46.1, sf_hot_high |
-| Phase margin with no load (deg)* | 30 or more | 49.1 | 52.3 | 43.5 | 41.9, ff_hot_low |
-| PSRR at 100 kHz, 5 mA (dB) | 20 or more | 31.5 | 29.9 | 32.9 | 29.6, ff_hot_low |
-| Line regulation (mV/V) | 1 or less | 0.122 to 0.150 | 0.067 to 0.156 | 0.075 to 0.119 | 0.372, fs_hot_high_rlow |
-| Load regulation (mV/mA) | 0.3 or less | 0.001 | 0.005 | 0.008 | 0.066, fs_hot_low |
-| Output under mismatch, 30 samples (V) | 1.176 to 1.224 | 1.192 to 1.207 | 1.192 to 1.207 | 1.192 to 1.207 | |
-| Quiescent current (uA) | 60 or less | 48.6 | | | |
-| Quiescent current at every corner (uA)* | 120 or less | 48.6 | 42.2 | 96.6 | 130.0, fs_hot_high_rlow: unmet |
+| Output after start-up, 0.1 and 5 mA (V) | 1.176 to 1.224 | 1.1997 | 1.1997 | 1.1997 to 1.1998 | 1.1994 to 1.2005 |
+| Start-up settling to 1% (us) | 50 or less | 19.0 to 20.3 | 22.8 to 24.1 | 16.5 to 18.4 | 27.0, fs_hot_high_rhigh |
+| Start-up peak (V) | 1.3 or less | 1.200 | 1.200 | 1.200 | 1.201, fs_hot_high_rhigh |
+| Output noise at 1 MHz, 5 mA (nV/rtHz) | 40 or less | 24.3 | 25.8 | 26.3 | 35.3, fs_hot_low |
+| Output noise at 1 MHz, 5 mA, 16 mismatch samples (nV/rtHz)* | 40 or less | | | | 34.2 to 36.9, fs_hot_low |
+| Noise at both supply and temperature ends (nV/rtHz)* | 40 or less | 21.8 to 29.0 | 24.2 to 32.1 | 20.3 to 27.2 | |
+| Noise drop from the RC network (dB) | 3 or more | 4.1 | | | 2.8 to 6.1, not a row |
+| Phase margin, 0.1 to 5 mA (deg) | 45 or more | 51.1 to 55.8 | 53.7 to 59.1 | 46.0 to 72.5 | 45.9, sf_hot_high |
+| Phase margin with no load (deg)* | 30 or more | 50.6 | 52.6 | 41.8 | 39.9, ff_cold_high |
+| PSRR at 100 kHz, 5 mA (dB) | 20 or more | 32.2 | 30.0 | 34.0 | 29.6, sf_cold_low |
+| Line regulation (mV/V) | 1 or less | 0.211 to 0.247 | 0.103 to 0.256 | 0.058 to 0.200 | 0.897, fs_hot_low and fs_hot_high_rhigh |
+| Load regulation (mV/mA) | 0.3 or less | 0.001 | 0.013 | 0.028 | 0.176, fs_hot_high_rhigh |
+| Output under mismatch, 30 samples (V) | 1.176 to 1.224 | 1.190 to 1.206 | 1.190 to 1.206 | 1.190 to 1.206 | |
+| Output with no load, 16 mismatch samples (V)* | 1.176 to 1.224 | | | | 1.192 to 1.211, fs_hot_high_rlow and rhigh |
+| Quiescent current (uA) | 60 or less | 48.4 | | | |
+| Quiescent current at every corner (uA)* | 120 or less | 48.4 | 42.0 | 98.1 | 125.5, fs_hot_high_rlow: unmet |
+| Input current after a load release, less its settled value (uA)* | 5 or less | 0.20 | 0.26 | 0.13 | 3.46, fs_hot_low |
 | Trim step (mV) | 4 to 12 | 6.5 to 9.5 | 6.5 to 9.5 | 6.5 to 9.4 | 6.4 to 9.5 |
-| Bias start-up time (us) | 20 or less | 10.0 | 11.15 | 8.1 | 11.25, sf_cold_low |
+| Bias start-up time (us) | 20 or less | 10.1 | 11.25 | 8.3 | 11.33, sf_cold_low |
 | Bias master current (uA) | 0.1 or more | 1.00 | 0.80 | 1.40 | 0.77, sf_cold_low |
 | Current into a 0.2 ohm short (mA)* | 25 or less | 12.0 | 10.5 | 15.7 | 17.9, sf_hot_high |
-| Output after a short releases (V)* | 1.3 or less | 1.200 | 1.200 | 1.200 | 1.200 |
-| Output after a dip to 1.0 or 0.8 V (V)* | 1.3 or less | 1.200 to 1.255 | 1.200 to 1.291 | 1.200 to 1.221 | 1.282, ff_cold_high |
-| MTAIL's Vsd less Vdsat at 5 mA (mV)* | 0 or more | 333 | 104 | 601 | 65, sf_cold_low |
+| Output after a short releases (V)* | 1.3 or less | 1.200 | 1.200 | 1.200 | 1.201 |
+| Output after a dip to 1.0 or 0.8 V (V)* | 1.3 or less | 1.200 to 1.257 | 1.200 to 1.296 | 1.200 to 1.222 | 1.291, ff_cold_high |
+| MTAIL's Vsd less Vdsat at 5 mA (mV)* | 0 or more | 397 | 160 | 677 | 120, sf_cold_low |
 | M8's Vds less Vdsat at 5 mA (mV)*, a goal | 0 or more | 546 | 90 | 1066 | -11.5, sf_cold_low: unmet |
-| Amplifier DC gain, INN to G, 0.1 and 5 mA (dB)* | 70 or more | 72.2 to 75.9 | | | |
-| Model against transistor .noise at 1 MHz, 5 mA (dB), model | 2 or less | 0.07 | 0.11 | 0.08 | |
-| Integrated noise, 1 kHz to 10 MHz, 5 mA (uVrms), model | none | 111.6 | 96.0 | 143.5 | |
-| Output noise at 1 MHz, 5 mA (nV/rtHz), model | | 26.8 | 27.4 | 29.8 | |
-| Phase margin at 0.1 and 5 mA (deg), model | | 68.0, 54.0 | 67.2, 54.4 | 69.0, 53.2 | |
-| PSRR at 100 kHz, 5 mA (dB), model | | 31.5 | 29.9 | 32.9 | |
+| Amplifier DC gain, INN to G, 0.1 and 5 mA (dB)* | 70 or more | 70.4 to 71.5 | | | |
+| Model against transistor .noise at 1 MHz, 5 mA (dB), model | 2 or less | 0.06 | 0.09 | 0.07 | |
+| Integrated noise, 1 kHz to 10 MHz, 5 mA (uVrms), model | none | 108.5 | 93.0 | 143.6 | |
+| Output noise at 1 MHz, 5 mA (nV/rtHz), model | | 24.1 | 25.5 | 26.1 | |
+| Phase margin at 0.1 and 5 mA (deg), model | | 72.2, 54.9 | 71.8, 56.3 | 73.2, 52.6 | |
+| PSRR at 100 kHz, 5 mA (dB), model | | 32.2 | 30.1 | 34.1 | |
 
-The amplifier's DC gain comes from `signoff/mosilo_ea.toml`, with the amplifier alone and the pass device as its load. The crossings:
-
+The amplifier's DC gain comes from `signoff/mosilo_ea.toml`, with the amplifier alone and the pass device as its load. The mismatch rows of the crossings run 16 seeded samples where mismatch binds: the output with no load at both fs, 1.98 V, 110 C crossings, where the leakage sink acts, and the noise at fs_hot_low, the crossing with the least noise margin. The samples with no load draw 116.4 to 182.6 uA, because the sink's 7/6 ratio target spreads with mismatch (design notes). The crossings:
 | Crossing | Process | VIN (V) | Temperature (C) | Resistors and capacitors | Chosen for |
 |---|---|---|---|---|---|
 | ss_hot_low | ss | 1.62 | 110 | high | noise, headroom |
@@ -86,9 +88,9 @@ The amplifier's DC gain comes from `signoff/mosilo_ea.toml`, with the amplifier 
 
 The sign-off's row lines say "met on the schematic" for every row, because the regulator's configurations are of kind `models`. Their notes name only `mosilo_bias`, `mosilo_pass` and `mosilo_divider` as schematics, and each run's netlist holds Magic's extraction of `mosilo_ea`.
 
-Outside CI, `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` gave 1.1873 to 1.2120 V with a sample sigma of 3.6 mV (extracted amplifier).
+Outside CI, `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` gave 1.1895 to 1.2110 V over 400 values with a sample sigma of 3.6 mV (extracted amplifier).
 
-The stretch goals of 25 nV/rtHz and 30 dB of PSRR are not met: 27.0 to 30.1 nV/rtHz, and 29.9 dB at ss_cold. The RC network's noise drop is a row at tt only; at the crossings it reads 2.5 dB at sf_hot_high, 2.6 at tt_passives_low and 2.7 at ff_cold_high, below 3 dB, and 3.3 to 5.7 dB at the others (noise bench of the crossings).
+The stretch goal of 30 dB of PSRR at 100 kHz is met at the three corners (30.0 dB at ss_cold), and the stretch goal of 25 nV/rtHz at tt only (24.3 at tt, 25.8 at ss_cold, 26.3 at ff_hot). The RC network's noise drop is a row at tt only; at the crossings it reads 2.79 dB at sf_hot_high and 2.94 at tt_passives_low, below 3 dB, and 3.08 to 6.13 dB at the others (noise bench of the crossings).
 
 ![Output noise at 5 mA and tt, transistors, model and RF shorted](doc/noise.png)
 
@@ -96,9 +98,11 @@ The plot shows the output noise density at 5 mA and tt from the same run: transi
 
 Special cases:
 
-- With no load at fs, 1.98 V and 110 C the regulator draws 122.3 to 130.0 uA, above the project's own 120 uA, and the pass array alone leaks 85 uA there. The loop keeps control: the gate's pull-up takes G to within about 11 mV of VIN, line regulation reads 0.37 mV/V and the no-load margin 42.6 deg or more.
-- At sf, 1.62 V, -10 C and 5 mA, X sits at 0.141 V and M8 11.5 mV short of saturation; the rows there still hold, with line regulation 0.350 mV/V and a margin of 49.4 deg.
-- Below about 1.3 V of input the bias cannot run, so after a dip VOUT follows VIN until the loop wakes. The dropout peak at ss_cold, 1.291 V, is that wake-up voltage, 9 mV inside its limit. A recovery ramp of 1 us instead of 10 us overshot to 1.43 to 1.57 V on the circuit before the crossings' fixes (scratch runs of a dip deck on netlists equal to the schematics, outside the sign-off, not repeated since).
+- With no load at fs, 1.98 V and 110 C the regulator draws 125.5 uA with low passives, above the project's own 120 uA, and 119.8 uA with high passives; the pass array alone leaks 85 uA there. Under mismatch the samples draw 116.4 to 182.6 uA and hold VOUT within 1.192 to 1.211 V.
+- At the same crossings with no load, the output rises to 1.70 and 1.88 V during the 10 us input ramp, and to 1.28 to 1.93 V in the 32 samples, before the leakage sink takes the pass array's leakage; it is back at 1.2 V within about 60 us (scratch copies of the iq bench's runs with a peak print, extracted amplifier, outside the sign-off). The circuit before these changes rose to 1.63 and 1.84 V at nominal in the same way. No row judges a start-up with no load, because the start-up bench loads VOUT with 0.1 or 5 mA, which takes the leakage.
+- Line regulation reads 0.897 mV/V at fs, 110 C with high passives and 0.1 mA, where the gate's pull-up holds G at 1.98 V, the figure closest to its limit.
+- At sf, 1.62 V, -10 C and 5 mA, X sits at 0.141 V and M8 11.5 mV short of saturation; the rows there still hold, with line regulation 0.656 mV/V and a margin of 51.8 deg.
+- Below about 1.3 V of input the bias cannot run, so after a dip VOUT follows VIN until the loop wakes. The dropout peak at ss_cold, 1.296 V, is that wake-up voltage, 4 mV inside its limit. A recovery ramp of 1 us instead of 10 us overshot to 1.43 to 1.57 V on the circuit before the crossings' fixes (scratch runs of a dip deck on netlists equal to the schematics, outside the sign-off, not repeated since).
 - A short from a 5 mA constant-current load drew 50 to 123 mA for up to 3.5 us before the limit settled at 10 to 16 mA, because the limit acts through the second stage's output (scratch runs on the circuit before the crossings' fixes, outside the sign-off, not repeated since).
 - The current limit does not fold back, so a constant-current load of up to the limit starts and recovers from a short.
 
@@ -158,16 +162,17 @@ Each bench in `benches/` is a plain ngspice deck that feeds VIN from `{vdd}` and
 | line | line_mv_per_v | settled transients at 1.62 and 1.98 V, 0.1 and 5 mA |
 | load | load_mv_per_ma | settled transients at 0.1 and 5 mA |
 | accuracy | vout_v | 30 mismatch samples, 20 us from the operating point at 0.1 and 5 mA |
-| iq | iq_ua | input current over the last 20 us of a transient with no load |
+| iq | iq_ua, vout_noload_v | input current and output over the last 20 us of a 200 us transient with no load; VOUT must hold within 1 mV there |
 | trim | step_mv | all 16 codes in one transient, 20 us a code |
 | overload | i_short_ma, peak_v | VOUT shorted through 0.2 ohm for 20 us from 0.1 mA, then released; VOUT must be back within 1% 50 us later |
 | dropout | peak_v | VIN falls in 1 or 2 us to 1.0 or 0.8 V, stays 28 us and ramps back in 10 us, with VREF held at 0.6 V |
+| release | excess_ua, return_droop_mv, return_peak_v | load 0.1 to 5 mA at 50 us, back to 0.1 mA at 80 us and to 5 mA at 150 us, 1 us edges; the input current over 91 to 93 us less its settled value over 40 to 50 us, with its sign, and the output on the load's return |
 | headroom | m8_headroom_mv, tail_headroom_mv | operating point at 5 mA; copies of M8 and MTAIL held at the amplifier's nets give Vds less Vdsat |
 | amplifier_gain | gain_db | `mosilo_ea` alone with the pass device as its load, at 0.1 and 5 mA |
 
-Transient benches load VOUT with a resistor, which carries no current at 0 V. Small-signal benches use a sink of 5 mA times tanh(VOUT/50 mV), a plain DC sink at 1.2 V that cannot pull VOUT below ground, as no real load can, so the operating point cannot settle there.
+Transient benches load VOUT with a resistor, which carries no current at 0 V, or, in the release bench, with a stepped sink times tanh(VOUT/50 mV). Small-signal benches use a sink of 5 mA times tanh(VOUT/50 mV), a plain DC sink at 1.2 V that cannot pull VOUT below ground, as no real load can, so the operating point cannot settle there.
 
-The loop bench reads three margins at each load. Each break's margin is read from the loop gain's phase at unity gain on the principal branch, -180 to 180 deg, so a loop past the critical point reads negative. The gate break leaves the loop VOUT, Cm1, Y, X, Cm2 closed, whose right-half-plane poles can lift the unwrapped phase by a full turn; the principal branch takes that turn off. The step margin is the damping of the ring that follows the VREF step, read from the slope of FB from its largest peak on and turned into the margin of a second-order loop. A slope that keeps one sign and dies out reads as critically damped. `pm_deg` and `pm_noload_deg` are the lowest of the three.
+The loop bench reads three margins at each load. Each break's margin is read from the loop gain's phase at unity gain on the principal branch, -180 to 180 deg, so a loop past the critical point reads negative. The gate break leaves the loop VOUT, Cm1, Y, X, Cm2 closed, whose right-half-plane poles can lift the unwrapped phase by a full turn; the principal branch takes that turn off. The step margin is the damping of the ring that follows the VREF step, read from the slope of FB from its largest peak on and turned into the margin of a second-order loop. A slope that keeps one sign and dies out reads as critically damped. `pm_deg` and `pm_noload_deg` are the lowest of the three. The bench rebuilds the circuit at each load, so every analysis solves its own operating point, and its parameter `loop_order` runs the no-load case last (0, the default), first (1) or alone (2), which give the same figures.
 
 The startup, loop and psrr benches also leave their curves in their run folders for the plots, written by ngspice's `wrdata` with a header of vector names.
 
@@ -192,11 +197,12 @@ Each fault is a patch in `tests/faults/` that the sign-off applies to a copy of 
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| CF drawn 3 x 3 um in schematic and layout, so the RC corner moves above 1 MHz | `network_capacitor_too_small.patch` | rc_network, -2.24 dB against 3 |
+| CF drawn 3 x 3 um in schematic and layout, so the RC corner moves above 1 MHz | `network_capacitor_too_small.patch` | rc_network, -2.36 dB against 3 |
 | Trim bit 0's switch driven from the first inverter instead of the second | `trim_switch_wrong_inverter.patch` | trim_step, steps of -9.4 to 27.6 mV |
+| MXTOP's source, which gates the gate pull-up's detector on X's distance from VIN, wired to VIN in schematic and layout | `pullup_gate_source_on_supply.patch` | release, 43.1 uA at ff_hot against 5 |
 | RF drawn a tenth of its length in the layout alone | `network_resistor_too_short.patch` | LVS of `signoff/mosilo_ea.toml`, which compares the merged resistor's length |
 
-The last column quotes `signoff run CONFIG --only faults -v`. The CF fault moves the model too: the `model` bench on a patched copy at tt read 55.5 nV/rtHz at 1 MHz against 26.8 on the clean tree, and its phase margin at 5 mA fell from 54.0 to 45.8 deg, with the model still within 0.10 dB of transistor .noise.
+The last column quotes `signoff run CONFIG -v`. The CF fault moves the model too: on the circuit before the input pair became 80/1.25 um, the `model` bench on a patched copy at tt read 55.5 nV/rtHz at 1 MHz against 26.8 on the clean tree, and its phase margin at 5 mA fell from 54.0 to 45.8 deg, with the model still within 0.10 dB of transistor .noise.
 
 ## Plots
 
@@ -226,5 +232,5 @@ The script reads and checks every file before it draws. A missing file, a header
 ## Documents
 
 - `doc/datasheet.md`: the user's datasheet, with the electrical characteristics over the corners, the plots and the model.
-- `doc/design_review.rst`: the reviews of the plan, of the first circuit and of the mended circuit, with the run that covers each finding.
+- `doc/design_review.rst`: the reviews of the plan, of the first circuit, of the mended circuit and of the crossings under mismatch and load release, with the run that covers each finding.
 - `doc/design_notes.md`: the design failures met while building, with their causes and fixes, and the runs at the crossings.

@@ -148,7 +148,7 @@ Before the crossings had a configuration of their own, `make crossings` ran the 
 
 Start-up settled in 16 to 23 us; the peak was 1.200 V or less except at fs, 1.98 V, 110 C (1.357 V at 0.1 mA). The bias started in 7.9 to 9.3 us and the trim steps were 6.44 to 9.50 mV. The RC network's row is judged at tt only; 2.4 to 2.8 dB at two crossings is recorded here. Line regulation is not in that run, because its bench sweeps the supply itself. Scratch runs of the line bench on netlists equal to the final schematics, in the sign-off's ngspice mode, gave 1.88, 2.38 and 2.93 mV/V at fs, 1.98 V, 110 C with low, nominal and high passives, against 1 mV/V, and 0.80 mV/V or less at the other crossings and at sf, 1.62 V, -10 C. The misses at fs, 1.98 V, 110 C are W2 of the review. Each stands in `signoff/pending` with its figure.
 
-**Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (extracted amplifier, other blocks schematic, outside CI) gave 1.1879 to 1.2112 V over 200 samples at 0.1 and 5 mA, with a sample sigma of 3.9 mV, against 1.176 to 1.224 V. CI runs the row's 30 samples at each corner.
+**Accuracy over 200 samples.** `signoff sim signoff/mosilo.toml accuracy --corner tt --samples 200` (extracted amplifier, other blocks schematic, outside CI) gave 1.1879 to 1.2112 V over 200 samples at 0.1 and 5 mA, with a sample sigma of 3.9 mV, against 1.176 to 1.224 V. With the 80/1.25 um pair, the pull-up's gate and the sink's servo the same run gave 1.1895 to 1.2110 V, with a sample sigma of 3.6 mV. CI runs the row's 30 samples at each corner.
 
 ## The crossings in CI
 
@@ -171,7 +171,7 @@ The noise at the worst crossing then read 36.1 nV/rtHz on that branch; with the 
 
 At fs_hot_high_rlow with no load G now stands 11.2 mV below VIN, M9 carries 15.7 uA at 59.7 mV, MPULLUP 13.3 uA, the pass device 101.2 uA and the sink 73.6 uA (iq bench, schematic). Line regulation at the fs, 110 C crossings falls from 1.9 to 3.0 mV/V to 0.34 to 0.37 mV/V, load regulation from 0.41 to 0.66 mV/mA to 0.035 to 0.067 mV/mA, and the start-up and dropout peaks to 1.200 and 1.227 V or less (sign-off run of the crossings). The new elements take 0.5 to 1.2 uA at the cold and typical corners and 10 to 18 uA at the hot, fast ones, mostly MPULLUP's current into G, which M9 carries. The drawn amplifier grew from 34,855 to 48,474 um2.
 
-**The no-load current at fs, 1.98 V, 110 C stays above 120 uA.** It reads 130.0 uA with low passives and 122.3 uA with high passives (sign-off run of the crossings). With ideal switches holding G and X at VIN and an ideal sink, a scratch copy of the iq bench still drew 109 uA there: 85 uA in the pass device, about 17 uA in the rest of the regulator and 5 to 6 uA in M9. That leaves about 11 uA for any real control. Attempts, each run with the extracted amplifier:
+**The no-load current at fs, 1.98 V, 110 C stays above 120 uA.** Before the sink's servo it read 130.0 uA with low passives and 122.3 uA with high passives (sign-off run of the crossings). With ideal switches holding G and X at VIN and an ideal sink, a scratch copy of the iq bench still drew 109 uA there: 85 uA in the pass device, about 17 uA in the rest of the regulator and 5 to 6 uA in M9. That leaves about 11 uA for any real control. Attempts, each run with the extracted amplifier:
 
 1. A replica sink sized at VSG 0 (nine copies of an eighth-size replica, 1.1 times the leakage): 206.5 and 199.2 uA, with the loop lost as above.
 2. A fast push-pull sink driven from a detector on Z: VOUT became a low-impedance node, the gate break found no unity crossing with no load, and with more mirror gain the loop oscillated at 3 to 4 MHz. A fast pull-up on X from the same detector made the 0.1 mA loop oscillate.
@@ -179,6 +179,8 @@ At fs_hot_high_rlow with no load G now stands 11.2 mV below VIN, M9 carries 15.7
 4. The same sink at a target of 9/10 of the leakage, with G about 6 mV below VIN: 120.7 uA, but the no-load step at fs_hot_low became too slow to settle within the loop bench's window.
 
 5. MPULLUP and its diode at L 1 um instead of 0.35 um: 125.9 uA at fs_hot_high_rlow on the schematic, but with the extracted amplifier the no-load step at fs_hot_low no longer rang out within the loop bench's window, and the amplifier grew to 51,749 um2, so L 0.35 um stays.
+
+A fourth recorded attempt, sinks with no ratio target, is in the section on mismatch below. With its servo kept beside the 7/6 sink the current reads 125.5 uA with low passives and 119.8 uA with high passives (sign-off run of the crossings, iq bench of 200 us).
 
 A fixed sink of 1.3 times the leakage, as the plan proposed, would draw about 150 uA there, because every microamp it sinks must come through the pass device. The rest would need less leakage in M9 (a longer or standard-threshold follower), which the sf, 1.62 V, -10 C stack cannot afford. The row stands in `signoff/pending` with these attempts.
 
@@ -219,7 +221,7 @@ The release bench now reads 0.13 to 0.26 uA at tt, ss_cold and ff_hot and 0.07 t
 
 **The noise plan moved noise from stage 1 to stage 2.** The noise at fs_hot_low was 37.82 nV/rtHz on the schematic (39.23 extracted), and 16 samples gave 37.88 to 41.44 extracted. The plan was 1.7 times the tail with M6's ratio to M3 lowered to match and Cm1 grown with gm1. A smaller M6 with a larger R6 lowers M6's effective gm, which raises the input-referred noise of M5, M6 and M8, and growing Cm1 multiplies those terms: 42.7 nV/rtHz with Cm1 at 72 um (schematic). More tail with the mirror scaled instead reached 34.0, but with no load the pair is in weak inversion and its gm rose with the whole tail, so Cm1 had to grow further, which cost the 0.1 mA gate break at ff_cold_high (44.5 to 45.4 deg) and raised the dropout peak and the quiescent current. The fix raises the pair's W/L at the same gate area, 80/1.25 um in place of 50/2 um, which lifts gm/Id at 5 mA from 11.3 to 13.9 at fs_hot_low but hardly moves the no-load gm, and grows Cm1 from 60 to 67 um (9 pF). The noise at fs_hot_low reads 35.30 nV/rtHz, and 16 samples give 34.23 to 36.90.
 
-The pair's gate area stays at 100 um^2, because the pair's n-well is on VIN: a 100/2 um pair lost about 4 dB of PSRR at ss_cold (30.2 to 26.5 dB, schematic). The shorter channel costs line regulation through the pair's length modulation, since the difference between the diode node and Y moves with VIN: at sf_cold_low 0.34 mV/V at L 2 um, 0.56 at 1.5, 0.64 at 1.25 and 0.84 at 1 um (schematic). L 1.25 um is the compromise. Line regulation now reads 0.897 mV/V at fs_hot_low with the guard's changes as well, the closest row to its limit of 1 mV/V, and the lowest phase margins are 45.9 deg at sf_hot_high and 46.0 deg at ff_hot.
+The pair's gate area stays at 100 um^2, because the pair's n-well is on VIN: a 100/2 um pair lost about 4 dB of PSRR at ss_cold (30.2 to 26.5 dB, schematic). The shorter channel costs line regulation through the pair's length modulation, since the difference between the diode node and Y moves with VIN: at sf_cold_low 0.34 mV/V at L 2 um, 0.56 at 1.5, 0.64 at 1.25 and 0.84 at 1 um (schematic). L 1.25 um is the compromise. With the pull-up's gate and the sink's servo as well, line regulation reads 0.656 mV/V at sf_cold_low and 0.897 mV/V at fs, 110 C with high passives and 0.1 mA (the line bench of fs_hot_low and fs_hot_high_rhigh, which sweeps the same input range), where the pull-up holds G at 1.98 V. That is the row closest to its limit of 1 mV/V. The lowest phase margins are 45.9 deg at sf_hot_high and 46.0 deg at ff_hot.
 
 **A multiplier on a res_high_po instance is silently ignored.** Setting mult=2 on R3 in xschem wrote `m=2` on the kit's resistor subcircuit, and the resistance did not change. Resistors meant to be in parallel must be separate instances.
 
