@@ -28,17 +28,17 @@ The failing cases quote the run that found them, on the circuit of that time.
      - At 1.62 V, -10 C and 5 mA, standard pfet_01v8 devices need so much gate drive that X falls below ground, and a standard pair at 0.6 V common mode puts its tail above VIN.
      - blocker
      - The input pair, the follower (own n-well at its source), the stage-2 mirror M5/M7 and the pass device are pfet_01v8_lvt.
-     - startup, line and load at ss_cold, 0.1 and 5 mA, in the final CI run: 1.1998 V, 0.156 mV/V, 0.005 mV/mA; sf_cold_low in the crossings (W1, H2).
+     - startup, line and load at ss_cold, 0.1 and 5 mA, in the final CI run: 1.1997 V, 0.256 and 0.103 mV/V, 0.013 mV/mA; sf_cold_low in the crossings (W1, H2).
    * - R2
      - Returning Cm1 through the first stage's mirror puts a pole near the unity-gain frequency, and the closed loop has right-half-plane poles at 0.1 and 5 mA.
      - blocker
      - Stage 2 does not invert: M6 drives the PMOS mirror M5/M7 into X, M8 sinks at X, and Cm1 runs from VOUT to Y. FB drives the pair device on the mirror's diode side.
-     - loop at 0.1, 0.3, 1, 3 and 5 mA at every corner, extracted, in the final CI run: lowest 50.1 deg at tt, 51.6 at ss_cold, 47.4 at ff_hot.
+     - loop at 0.1, 0.3, 1, 3 and 5 mA at every corner, extracted, in the final CI run: lowest 51.1 deg at tt, 53.7 at ss_cold, 46.0 at ff_hot.
    * - R3
      - With only the divider's 1 uA the pass device's gm is below gm1 + gm2, so the regulator cannot settle with no load.
      - blocker
      - The tail and the stage-2 current follow the load through a sense copy of the pass device, so with no load the unity-gain frequency falls with the pass device's gm. A res_high_po minimum load of about 25 uA keeps the pass device's gm ahead with no load (V1).
-     - iq at every corner settles; row ``phase_margin_noload`` since V1: 49.1, 52.3 and 43.5 deg at tt, ss_cold and ff_hot, extracted, in the final CI run.
+     - iq at every corner settles; row ``phase_margin_noload`` since V1: 50.6, 52.6 and 41.8 deg at tt, ss_cold and ff_hot, extracted, in the final CI run.
    * - R4
      - A Tian probe opens only the outer loop, so a regulator whose inner loops have right-half-plane poles can still read a large margin.
      - major
@@ -47,18 +47,18 @@ The failing cases quote the run that found them, on the circuit of that time.
    * - R5
      - lvt pair mismatch with 20 um^2 devices gives an output sigma of about 7 mV, so one of 30 samples often leaves 1.2 V +- 24 mV.
      - major
-     - The pair is 50/2 um (100 um^2 each).
-     - accuracy, 30 samples at every corner, 0.1 and 5 mA, extracted, in the final CI run: 1.192 to 1.207 V over the three corners; 200 samples at tt outside CI: 1.1873 to 1.2120 V.
+     - The pair is 50/2 um (100 um^2 each), and since K2 80/1.25 um at the same area.
+     - accuracy, 30 samples at every corner, 0.1 and 5 mA, extracted, in the final CI run: 1.1896 to 1.2062 V over the three corners; 200 samples at tt outside CI with the 50/2 um pair: 1.1873 to 1.2120 V.
    * - R6
      - A 10 pF bypass capacitor makes R1 Cbp 7.5 us at ss_cold, which pushes start-up settling past 50 us.
      - major
      - Cbp is 49 x 49 um (4.8 pF), so R1 Cbp is 3.5 us at ss_cold.
-     - startup at every corner, 0.1 and 5 mA, trim 0000, in the final CI run: 19.9 us at tt, 23.7 us at ss_cold, 18.2 us at ff_hot.
+     - startup at every corner, 0.1 and 5 mA, trim 0000, in the final CI run: 20.3 us at tt, 24.1 us at ss_cold, 18.4 us at ff_hot.
    * - R7
      - A 10 MHz follower pole against an 8 pF pass gate needs more gm than 16 uA gives.
      - major
      - The follower pole is carried in the margin. The follower takes a fixed 16 uA plus a 120th of the load current from a diode-connected slice of the pass array.
-     - loop at every load and corner, extracted, in the final CI run: 47.4 deg or more.
+     - loop at every load and corner, extracted, in the final CI run: 46.0 deg or more.
    * - R8
      - An ideal current sink drives VOUT below ground during start-up, and an NMOS sink changes its current with the corner.
      - minor
@@ -68,7 +68,7 @@ The failing cases quote the run that found them, on the circuit of that time.
      - Thermal noise rises by 2 to 2.7 dB at 110 C, which leaves little room under 40 nV/rtHz at ff_hot.
      - minor
      - The tail and the stage-2 current rise with the load, which lowers the amplifier's noise where the row judges it.
-     - noise at every corner, extracted, in the final CI run: 27.0 nV/rtHz at tt, 27.8 at ss_cold, 30.1 at ff_hot.
+     - noise at every corner, extracted, in the final CI run: 24.3 nV/rtHz at tt, 25.8 at ss_cold, 26.3 at ff_hot.
    * - R10
      - Steps of 8 kohm in the lower leg give 6.6 to 9.6 mV and a range of about -58 to +62 mV.
      - minor
@@ -88,12 +88,12 @@ The failing cases quote the run that found them, on the circuit of that time.
      - The 3 mm / 0.35 um lvt pass device leaked 0.6 mA at ff and 110 C and a sink of seven times that took 5.6 mA at ff_hot and 10 to 15 mA at fs, 1.98 V, 110 C.
      - major
      - The pass device is 2.4 mm at L 0.6 um (24 uA of leakage at VSG 0 and ff_hot). The follower is 600/1 um, so its own leakage holds G only a few tens of millivolts below VIN. The sink is 9 copies of an eighth-size replica, 1.1 times the pass leakage with its gate at VIN.
-     - iq at every corner, row ``quiescent_corners`` (120 uA or less); the README gives the figures. The crossing fs, 1.98 V, 110 C stands in ``signoff/pending``.
+     - iq at every corner, row ``quiescent_corners`` (120 uA or less); the README gives the figures. The crossing fs, 1.98 V, 110 C with low passives stands in ``signoff/pending``.
    * - V3
      - At ss, 1.62 V and 110 C the noise bench read 40.4 nV/rtHz against 40.
      - major
      - The cap on the sense current rose from 4 to 5 units, so the tail and the second stage carry more current at 5 mA, and the lvt mirror leaves the room for it.
-     - noise at both supply and temperature ends of every corner, row ``noise_1m_crossings``, extracted, in the final CI run: 23.0 to 35.4 nV/rtHz.
+     - noise at both supply and temperature ends of every corner, row ``noise_1m_crossings``, extracted, in the final CI run: 20.3 to 32.1 nV/rtHz.
    * - V4
      - The loop bench read the gate break modulo 360 deg, its step check passed a ring falling four times in 10 us, and MSENSE's gate stayed on the driving side of the gate break.
      - major
@@ -118,7 +118,7 @@ The failing cases quote the run that found them, on the circuit of that time.
      - At sf, 1.62 V, -10 C and 5 mA X sat at 21 mV, so M8 left saturation: load regulation 0.49 mV/mA, line 6.45 mV/V, margin 31.8 deg, PSRR 16.3 dB and noise 49.7 nV/rtHz.
      - blocker
      - The pass device is 2.4 mm (0.84 V of gate drive there), the follower 600/1 um, and MDIODE a 120th of the pass array, so the follower carries half the current at 5 mA.
-     - the benches at sf_cold_low in the final CI run of the crossings: line 0.350 mV/V, load 0.037 mV/mA, lowest margin 49.4 deg, PSRR 29.6 dB, noise 28.8 nV/rtHz; H2 keeps M8's headroom open.
+     - the benches at sf_cold_low in the final CI run of the crossings: line 0.656 mV/V, load 0.072 mV/mA, lowest margin 51.8 deg, PSRR 29.6 dB, noise 27.0 nV/rtHz; H2 keeps M8's headroom open.
    * - W2
      - At fs, 1.98 V, 110 C G stopped 37 mV below VIN, the pass device leaked 125 uA there against a sink sized at VSG 0, the no-load output sat at 1.205 to 1.211 V and start-up at 0.1 mA peaked at 1.326 V with high resistors.
      - major
@@ -128,7 +128,7 @@ The failing cases quote the run that found them, on the circuit of that time.
      - The current limit's clamp conducted at 5 mA at the hot crossings with high resistors, closing a local loop around X and G and adding the limit mirror's noise: 44.5 nV/rtHz.
      - major
      - The limit's reference is a VBP current source (MLIMITREF), so LIMIT stays at VIN until the sense current reaches it, in place of a resistor whose drop grew with the load.
-     - noise and load at fs_hot_high_rhigh in the final CI run of the crossings: 37.7 nV/rtHz and 0.046 mV/mA. ff, 1.98 V, 110 C with high resistors is no corner of either configuration; scratch runs there gave 39.1 nV/rtHz on the circuit before the crossings' fixes, not repeated since.
+     - noise and load at fs_hot_high_rhigh in the final CI run of the crossings: 34.1 nV/rtHz and 0.176 mV/mA. ff, 1.98 V, 110 C with high resistors is no corner of either configuration; scratch runs there gave 39.1 nV/rtHz on the circuit before the crossings' fixes, not repeated since.
    * - W4
      - The foldback took the limit under 5 mA at hot crossings with high resistors, so a constant-current load latched VOUT near 40 mV after a short.
      - major
@@ -138,12 +138,12 @@ The failing cases quote the run that found them, on the circuit of that time.
      - The loop saturates in dropout: at ff, 1.98 V, -10 C VOUT reached 1.346 V after a dip to 1.0 V, and a 1 us recovery ramp gives 1.5 to 1.6 V. On the circuit before the crossings' fixes the 1 us ramp gave 1.43 to 1.57 V (scratch runs, not repeated since).
      - major
      - Not fixed at the cause. The amplifier wakes only once VIN has reached about 1.3 V, because the bias's standard PMOS need 1.2 V there; an lvt bias line woke it earlier but broke the current limit. The row's 10 us ramp passes at every corner and crossing.
-     - dropout at every corner and crossing in the final CI runs: 1.291 V at ss_cold, the highest, and 1.282 V at ff_cold_high. The 1 us ramp is not a row.
+     - dropout at every corner and crossing in the final CI runs: 1.296 V at ss_cold, the highest, and 1.290 V at ff_cold_high. The 1 us ramp is not a row.
    * - W6
      - The release of a short peaked at 1.32 to 1.37 V at the hot skew crossings.
      - minor
      - The release clamp, as in W4.
-     - overload at every corner and crossing: 1.205 V or less.
+     - overload at every corner and crossing: 1.2005 V or less.
    * - W7
      - A short from a 5 mA load peaks at 63 to 78 mA and stays above 25 mA for 1.6 to 3.2 us, because the limit acts through the slow X node.
      - minor
@@ -152,18 +152,18 @@ The failing cases quote the run that found them, on the circuit of that time.
    * - H1
      - At fs, 1.98 V, 110 C the pass gate stopped 30 to 40 mV short of VIN: start-up at 0.1 mA peaked at 1.364 V, line regulation read 2.45 mV/V, load regulation 0.570 mV/mA, and the regulator drew 202 uA with no load.
      - major
-     - A slow pull-up takes G to VIN once X is at its top (MTOPSENSE against MTOPREF at TOPERR, MTOPDRIVE into the 80:1 mirror MPULLUPDIODE, MPULLUP), and a sink held at the pass gate's edge (MGATECOPY against MREPLICA, MLEAKSINK) replaces the replica sink; MSENSEREP takes MSENSE's leakage out of VBNA. The no-load current stays above 120 uA after three recorded attempts, since the pass array alone leaks 85 uA there. Open.
-     - iq, loop, line, load and startup at fs_hot_high_rlow and fs_hot_high_rhigh in the final CI run of the crossings: line 0.372 and 0.342 mV/V, load 0.033 and 0.046 mV/mA, start-up peak 1.200 V, no-load margin 42.6 and 49.7 deg. Open in ``signoff/pending``: 130.0 and 122.3 uA with no load.
+     - A slow pull-up takes G to VIN once X is at its top (MTOPSENSE against MTOPREF at TOPERR, MTOPDRIVE into the 80:1 mirror MPULLUPDIODE, MPULLUP), and a sink held at the pass gate's edge (MGATECOPY against MREPLICA, MLEAKSINK) replaces the replica sink; MSENSEREP takes MSENSE's leakage out of VBNA. K3 gates the detector on X's distance from VIN, and K1 adds the sink's servo. The no-load current stays above 120 uA with low passives after four recorded attempts, since the pass array alone leaks 85 uA there. Open.
+     - iq, loop, line, load and startup at fs_hot_high_rlow and fs_hot_high_rhigh in the final CI run of the crossings: line 0.439 and 0.897 mV/V, load 0.136 and 0.176 mV/mA, start-up peak 1.2004 and 1.2005 V, no-load margin 76.3 deg at both (the step critically damped). Open in ``signoff/pending``: 125.5 uA with no load at fs_hot_high_rlow, and 119.8 uA at fs_hot_high_rhigh.
    * - H2
      - At sf, 1.62 V, -10 C and 5 mA X sat at 0.105 V against M8's saturation voltage of 0.162 V: loop gain at 5 mA fell from 83.7 to 62.9 dB and line regulation read 1.0056 mV/V.
      - major
      - Partly fixed. MDIODE is a 240th of the pass array, which lowers the follower's source-gate voltage by 29.5 mV at 5 mA; X rises from 0.112 to 0.141 V and M8's Vds - Vdsat from -40.7 to -11.5 mV (extracted). Shorter or wider M8 units gave up to 30 mV more but cost the PSRR or the no-load margin at the fast corners (design notes, five attempts). M8 stays 11.5 mV short of saturation there, so its row is a stretch row.
-     - headroom at every corner and crossing in both configurations, rows ``tail_headroom`` (judged, 65.3 mV at sf_cold_low the least) and ``stage2_headroom`` (printed, -11.5 mV at sf_cold_low); line 0.350 mV/V, margin 49.4 deg and noise 28.8 nV/rtHz at sf_cold_low in the final CI run of the crossings.
+     - headroom at every corner and crossing in both configurations, rows ``tail_headroom`` (judged, 120.2 mV at sf_cold_low the least) and ``stage2_headroom`` (printed, -11.5 mV at sf_cold_low); line 0.656 mV/V, margin 51.8 deg and noise 27.0 nV/rtHz at sf_cold_low in the final CI run of the crossings.
    * - H3
      - At 1.62 V, 110 C, 5 mA with high passives the noise read 40.43 nV/rtHz at ff and 40.86 at fs.
      - major
      - The pair's body is on VIN, the first stage's mirror is 18/3 um with R3 and R4 of 6 um and R6 of 8 um, MTAIL and MLOCALP are 8/4 um units, and the bias core runs in weak inversion, so its current falls as 1/R instead of 1/R^1.6.
-     - noise at every crossing in the final CI run of the crossings: 39.2 nV/rtHz at fs_hot_low, 38.0 at ff_hot_low, the highest.
+     - noise at every crossing in the final CI run of the crossings: 35.3 nV/rtHz at fs_hot_low, 34.3 at ff_hot_low, the highest.
    * - H4
      - The loop bench read the gate break 414 to 419 deg, a full turn above its principal value, so that break dropped out of ``pm_deg``.
      - major
@@ -173,7 +173,7 @@ The failing cases quote the run that found them, on the circuit of that time.
      - The model's 2 dB check at 1 MHz does not catch a model with gm8 doubled, Cm1 doubled or RF a tenth; only gm6 halved fails it.
      - major
      - Not built yet: the model's rows over 1 kHz to 3 MHz and against the loop bench's margin, the hand pole estimates, a planted slip in its equations and the known-answer tests are the next part of the work.
-     - none yet; the model bench at tt, ss_cold and ff_hot still judges only the 2 dB row (0.07 to 0.11 dB in the final CI run).
+     - none yet; the model bench at tt, ss_cold and ff_hot still judges only the 2 dB row (0.06 to 0.09 dB in the final CI run).
    * - H6
      - One phase-margin test asserts nothing, one reference-resistor noise test checks a value against itself, the accuracy, bias start, line, load, PSRR and trim benches have no stand-in with a known answer, and the line bench takes an absolute value.
      - minor
@@ -197,7 +197,7 @@ The failing cases quote the run that found them, on the circuit of that time.
    * - F4
      - With no load only the divider and the minimum load (20 to 28 uA) take the pass current while the array leaks about 66 uA at VSG 0 at fs, 1.98 V, 110 C, which a criterion at 0.1 mA misses.
      - blocker for the crossings
-     - As H1: the crossings judge the no-load case, G reaches VIN, and the edge-held sink takes the leakage. The no-load current stays open, as H1.
+     - As H1: the crossings judge the no-load case, G reaches VIN, and the edge-held sink takes the leakage. The no-load current stays open, as H1: 125.5 uA with low passives and 119.8 uA with high passives, after four recorded attempts.
      - iq, loop and startup at fs_hot_high_rlow and fs_hot_high_rhigh with no load in the final CI run of the crossings, as H1.
    * - F5
      - The leakage replica and its diode conduct whatever EN does, and the pass device leaks 24 to 66 uA through the discharge switch.
