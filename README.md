@@ -102,6 +102,7 @@ Special cases:
 - At the same crossings with no load, the output rises to 1.70 and 1.88 V during the 10 us input ramp, and to 1.28 to 1.93 V in the 32 samples, before the leakage sink takes the pass array's leakage; it is back at 1.2 V within about 60 us (scratch copies of the iq bench's runs with a peak print, extracted amplifier, outside the sign-off). The circuit before these changes rose to 1.63 and 1.84 V at nominal in the same way. No row judges a start-up with no load, because the start-up bench loads VOUT with 0.1 or 5 mA, which takes the leakage.
 - Line regulation reads 0.897 mV/V at fs, 110 C with high passives and 0.1 mA, where the gate's pull-up holds G at 1.98 V, the figure closest to its limit.
 - At sf, 1.62 V, -10 C and 5 mA, X sits at 0.141 V and M8 11.5 mV short of saturation; the rows there still hold, with line regulation 0.656 mV/V and a margin of 51.8 deg.
+- A load step from 0.1 to 5 mA in 1 us, after about 70 us at 0.1 mA, droops VOUT by 76 to 133 mV at the corners and at eight crossings, and by 225 to 463 mV at the three fs, 110 C crossings, where the gate's pull-up holds G near VIN at 0.1 mA and VOUT then peaks at 1.287 to 1.317 V (release bench, printed figures that no row judges). mosilo has no fast load-step path yet.
 - Below about 1.3 V of input the bias cannot run, so after a dip VOUT follows VIN until the loop wakes. The dropout peak at ss_cold, 1.296 V, is that wake-up voltage, 4 mV inside its limit. A recovery ramp of 1 us instead of 10 us overshot to 1.43 to 1.57 V on the circuit before the crossings' fixes (scratch runs of a dip deck on netlists equal to the schematics, outside the sign-off, not repeated since).
 - A short from a 5 mA constant-current load drew 50 to 123 mA for up to 3.5 us before the limit settled at 10 to 16 mA, because the limit acts through the second stage's output (scratch runs on the circuit before the crossings' fixes, outside the sign-off, not repeated since).
 - The current limit does not fold back, so a constant-current load of up to the limit starts and recovers from a short.
