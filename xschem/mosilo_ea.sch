@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} -120 -420 0 0 {name=l9 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} -80 -450 0 1 {name=l10 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} -80 -420 0 1 {name=l11 sig_type=std_logic lab=VIN}
 C {devices/lab_pin.sym} -80 -390 0 1 {name=l12 sig_type=std_logic lab=Y}
-T {L 1.25 um: shorter lets length modulation move the output with VIN at sf, 1.62 V, -10 C; the n-well on VIN lifts the tail by the body effect} -60 -430 0 0 0.25 0.25 {}
+T {L 1.25 um: shorter costs line regulation at sf, 1.62 V, -10 C through length modulation; the n-well on VIN lifts the tail by the body effect} -60 -430 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 -280 0 0 {name=M3
 W=18
 L=3
