@@ -24,15 +24,15 @@ The amplifier's tail and second-stage currents follow the load. A sense copy of 
 
 ## Results
 
-Every figure below comes from `signoff run` on each configuration in `signoff/`, the runs that `.ci/run` makes, on this tree. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics.
+Every figure below comes from one run of `.ci/run` on a clean clone of this tree with an empty HOME, which runs `signoff run` on each configuration in `signoff/`. In every bench the amplifier `mosilo_ea` is the C-only extraction of its drawn layout and the other three blocks are schematics.
 
 | Configuration | Judges | Verdict | Time of its checks |
 |---|---|---|---|
-| `signoff/mosilo.toml` | the specification's rows, the model and three planted faults at tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low) | SIGNOFF PASS | CI_TIME_MAIN s |
-| `signoff/mosilo_ea.toml` | the drawn amplifier: DRC, LVS, its DC gain and one planted fault | SIGNOFF PASS | CI_TIME_EA s |
-| `signoff/mosilo_crossings.toml` | the specification's transistor rows and the project's own at eleven crossings of its ranges (table below), with mismatch where it binds | SIGNOFF OPEN | CI_TIME_CROSS s |
+| `signoff/mosilo.toml` | the specification's rows, the model and three planted faults at tt (1.8 V, 27 C), ss_cold (1.62 V, -10 C, resistors and capacitors high) and ff_hot (1.98 V, 110 C, low) | SIGNOFF PASS | 156 s |
+| `signoff/mosilo_ea.toml` | the drawn amplifier: DRC, LVS, its DC gain and one planted fault | SIGNOFF PASS | 35 s |
+| `signoff/mosilo_crossings.toml` | the specification's transistor rows and the project's own at eleven crossings of its ranges (table below), with mismatch where it binds | SIGNOFF OPEN | 298 s |
 
-The times are the sum of each configuration's check times in the CI run on 8 cores; the whole of `.ci/run`, with the tests and the plots, took CI_TIME_ALL s. The crossings configuration is open on one row only: with no load at fs, 1.98 V, 110 C and low passives the regulator draws 125.5 uA, against the project's own 120 uA (119.8 uA with high passives). The pass array alone leaks 85 uA there. The row stands in `signoff/pending` with four recorded attempts in `signoff/attempts/`.
+The times are the sum of each configuration's check times in the CI run on 8 cores; the whole of `.ci/run`, with the tests and the plots, took 524 s. The crossings configuration is open on one row only: with no load at fs, 1.98 V, 110 C and low passives the regulator draws 125.5 uA, against the project's own 120 uA (119.8 uA with high passives). The pass array alone leaks 85 uA there. The row stands in `signoff/pending` with four recorded attempts in `signoff/attempts/`.
 
 The rows marked "model" come from the Python model, whose parameters the `model` bench takes from block simulations at the same corner. Rows marked * are the project's own; the others are the specification's. The drawn amplifier has zero DRC errors and an LVS match on 71,635 um2, and the four planted faults are caught.
 
