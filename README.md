@@ -51,7 +51,7 @@ The datasheet, `doc/datasheet.md`, gives the same figures as minimum, typical an
 | Phase margin with no load (deg)* | 30 or more | 50.6 | 52.6 | 41.8 | 39.9, ff_cold_high |
 | PSRR at 100 kHz, 5 mA (dB) | 20 or more | 32.2 | 30.0 | 34.0 | 29.6, sf_cold_low |
 | Line regulation (mV/V) | 1 or less | 0.211 to 0.247 | 0.103 to 0.256 | 0.058 to 0.200 | 0.897, fs_hot_low and fs_hot_high_rhigh |
-| Load regulation (mV/mA) | 0.3 or less | 0.001 | 0.013 | 0.028 | 0.176, fs_hot_high_rhigh |
+| Load regulation, without mismatch (mV/mA) | 0.3 or less | 0.001 | 0.013 | 0.028 | 0.176, fs_hot_high_rhigh |
 | Output under mismatch, 30 samples (V) | 1.176 to 1.224 | 1.190 to 1.206 | 1.190 to 1.206 | 1.190 to 1.206 | |
 | Output with no load, 16 mismatch samples (V)* | 1.176 to 1.224 | | | | 1.192 to 1.211, fs_hot_high_rlow and rhigh |
 | Quiescent current (uA) | 60 or less | 48.4 | | | |

@@ -57,7 +57,7 @@ Minimum and maximum are over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -10 
 | Output with no load under mismatch | 16 samples at each of fs_hot_high_rlow and fs_hot_high_rhigh (fs, 1.98 V, 110 C), untrimmed | 1.1923 | | 1.2106 | V | extracted amplifier |
 | Input current with no load under mismatch | the same 32 samples | 116.4 | | 182.6 | uA | extracted amplifier |
 | Line regulation | VIN 1.62 to 1.98 V, 0.1 and 5 mA | 0.058 | 0.211 to 0.247 | 0.897 | mV/V | extracted amplifier |
-| Load regulation | 0.1 to 5 mA | 0.0008 | 0.0008 | 0.176 | mV/mA | extracted amplifier |
+| Load regulation | 0.1 to 5 mA, without mismatch | 0.0008 | 0.0008 | 0.176 | mV/mA | extracted amplifier |
 | Trim step | every step of the 16 codes | 6.42 | 6.51 to 9.47 | 9.49 | mV | extracted amplifier |
 | Quiescent current | no load, bias and divider included | 40.7 | 48.4 | 125.5 | uA | extracted amplifier |
 | Input current after a load release | 10 us after the load falls from 5 to 0.1 mA in 1 us, less its settled value at 0.1 mA | 0.07 | 0.20 | 3.46 | uA | extracted amplifier |
@@ -92,6 +92,8 @@ Minimum and maximum are over the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -10 
 Two figures lie outside the project's own limits at one crossing each. With no load at fs, 1.98 V, 110 C and low passives the quiescent current is 125.5 uA against 120 uA, because the pass array alone leaks 85 uA there (iq bench with the schematic amplifier, design notes); with high passives it is 119.8 uA. At sf, 1.62 V, -10 C and 5 mA M8 sits 11.5 mV short of saturation, and the rows there still hold (line regulation 0.656 mV/V, phase margin 51.8 deg). The specification's own limits hold at every corner and crossing, and under mismatch at the crossings where the mismatch rows run.
 
 The figures nearest their limits are the phase margin, 45.9 deg at sf_hot_high against 45, the output after an input dip, 1.296 V at ss_cold against 1.3 V, and line regulation, 0.897 mV/V at 0.1 mA at fs_hot_low and fs_hot_high_rhigh against 1 mV/V.
+
+Under device mismatch a part's output moves more with load, because the amplifier's offset follows its load-following bias, so its load regulation exceeds 0.3 mV/mA on some parts, and no row judges load regulation under mismatch.
 
 The RC network's noise drop is 3 dB or more at tt, where the specification judges it, at every corner and at nine of the eleven crossings. It is below 3 dB at two crossings, 2.79 dB at sf_hot_high (sf, 1.98 V, 110 C, low passives) and 2.94 dB at tt_passives_low, where low resistors and capacitors move the RC corner up (rc_gain_db of the noise bench at each crossing).
 
